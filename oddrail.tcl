@@ -1,0 +1,36 @@
+# ==============================================================================
+#  oddrail.tcl    Loads the od package into Magic
+# ==============================================================================
+
+set od_root [file dirname [file normalize [info script]]]
+if {[lsearch -exact $auto_path [file join $od_root tcl]] < 0} {
+    lappend auto_path [file join $od_root tcl]
+}
+package require od
+
+# ------------------------------------------------------------------------------
+#  Batch drawing
+# ------------------------------------------------------------------------------
+
+# With OD_CELLS set, draw those cells from their recipes, write their views
+# and quit.  OD_TECH and OD_DECK redirect the rule files, OD_VIEWS and
+# OD_BUILD the output folders.
+if {[info exists env(OD_CELLS)]} {
+    try {
+        set options {}
+        if {[info exists env(OD_TECH)]} { lappend options -tech $env(OD_TECH) }
+        if {[info exists env(OD_DECK)]} { lappend options -deck $env(OD_DECK) }
+        od::rules load {*}$options
+        od::template hv12
+        od::write_site [od::view_path lef oddrail_site.lef]
+        foreach od_cell $env(OD_CELLS) {
+            source [file join $od_root cells $od_cell.tcl]
+            od::views $od_cell
+            puts "od: drew $od_cell"
+        }
+    } on error {message} {
+        puts stderr $::errorInfo
+        exit 1
+    }
+    quit -noprompt
+}

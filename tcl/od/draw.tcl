@@ -1,0 +1,277 @@
+# ==============================================================================
+#  draw.tcl    Drawing cells in Magic on a row template
+# ==============================================================================
+
+namespace eval od {
+    variable cell {}
+    variable width 0.0
+    variable device_cache {}
+    variable generators {
+        nmos sg13g2::sg13_hv_nmos
+        pmos sg13g2::sg13_hv_pmos
+    }
+}
+
+# ------------------------------------------------------------------------------
+#  Boxes and paint
+# ------------------------------------------------------------------------------
+
+proc od::um {value} {
+    return [format %.3fum $value]
+}
+
+proc od::set_box {x1 y1 x2 y2} {
+    if {$x2 < $x1 || $y2 < $y1} {
+        od::fail "empty box $x1 $y1 $x2 $y2 in $od::cell"
+    }
+    box values [od::um $x1] [od::um $y1] [od::um $x2] [od::um $y2]
+}
+
+proc od::rect {layer x1 y1 x2 y2} {
+    od::set_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# ------------------------------------------------------------------------------
+#  Cell frame
+# ------------------------------------------------------------------------------
+
+proc od::begin {name sites} {
+    variable cell
+    variable width
+
+    set cell $name
+    set width [od::sites $sites]
+    cellname create $name
+    load $name
+    select top cell
+    select clear
+    box values 0 0 0 0
+}
+
+proc od::frame {} {
+    variable cell
+    variable width
+    set height [od::tpl height]
+    set rail [od::tpl rail]
+    set half [expr {$rail / 2.0}]
+
+    # Supply rails
+    od::rect metal1 0 [expr {-$half}] $width $half
+    od::rect metal1 0 [expr {$height - $half}] $width [expr {$height + $half}]
+    od::pin VSS metal1 0 [expr {-$half}] $width $half inout ground
+    od::pin VDD metal1 0 [expr {$height - $half}] $width [expr {$height + $half}] inout power
+
+    # NWell over the upper band
+    od::rect nwell 0 [od::tpl well_y] $width [od::tpl nwell_top]
+}
+
+# Set the LEF, boundary and template properties of the cell
+proc od::properties {} {
+    variable cell
+    variable width
+    set height [od::tpl height]
+    # Magic reads box properties in the current units, micrometres here
+    property FIXED_BBOX [od::coordinates [list 0 0 $width $height]]
+    property LEFclass CORE
+    property LEFsite [od::tpl site]
+    property LEFsymmetry "X Y"
+    property od_template [od::tpl name]
+    property od_width $width
+    property od_psd_cuts none
+
+    # Ports are numbered in the order of the network, which the schematic's
+    # subcircuit line and the LEF then share
+    set index 1
+    foreach name [od::net $cell ports] {
+        if {[catch {port $name index $index}]} {
+            od::fail "port $name of $cell has no label in the layout"
+        }
+        incr index
+    }
+}
+
+# Mask hints live only in the session that sets them, so they are set again
+# from the template before every GDS write.
+proc od::hints {} {
+    set width [property od_width]
+    set height [od::tpl height]
+    set psd_cuts {}
+    foreach {x1 y1 x2 y2} [string map {none {}} [property od_psd_cuts]] {
+        lappend psd_cuts [list $x1 $y1 $x2 $y2]
+    }
+
+    property MASKHINTS_THKOX [od::hint_boxes [list [list 0 0 $width $height]]]
+
+    set bands [list [list 0 [od::tpl well_y] $width $height]]
+    foreach cut $psd_cuts {
+        set bands [od::subtract_box $bands $cut]
+    }
+    property MASKHINTS_PSD [od::hint_boxes $bands]
+}
+
+proc od::hint_boxes {boxes} {
+    return [od::coordinates [concat {*}$boxes]]
+}
+
+proc od::coordinates {values} {
+    set result {}
+    foreach value $values {
+        lappend result [format %.3f $value]
+    }
+    return [join $result " "]
+}
+
+# Remove one box from a list of boxes, keeping the rest as rectangles
+proc od::subtract_box {boxes cut} {
+    lassign $cut cx1 cy1 cx2 cy2
+    set result {}
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        if {$cx1 >= $x2 || $cx2 <= $x1 || $cy1 >= $y2 || $cy2 <= $y1} {
+            lappend result $box
+            continue
+        }
+        if {$cy1 > $y1} { lappend result [list $x1 $y1 $x2 $cy1] }
+        if {$cy2 < $y2} { lappend result [list $x1 $cy2 $x2 $y2] }
+        set my1 [expr {max($y1, $cy1)}]
+        set my2 [expr {min($y2, $cy2)}]
+        if {$cx1 > $x1} { lappend result [list $x1 $my1 $cx1 $my2] }
+        if {$cx2 < $x2} { lappend result [list $cx2 $my1 $x2 $my2] }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+#  Pins
+# ------------------------------------------------------------------------------
+
+proc od::pin {name layer x1 y1 x2 y2 {direction input} {use signal}} {
+    od::set_box $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    port class $direction
+    port use $use
+    select clear
+}
+
+# ------------------------------------------------------------------------------
+#  Devices
+# ------------------------------------------------------------------------------
+
+# Geometry of a generated device, relative to its own origin
+proc od::probe {def} {
+    variable device_cache
+    if {[dict exists $device_cache $def]} {
+        return [dict get $device_cache $def]
+    }
+    set parent [cellname list self]
+    load $def
+    select top cell
+    set bbox [box values]
+    lassign $bbox bx1 by1 bx2 by2
+    set geometry [dict create bbox $bbox]
+    foreach {terminal x1 x2} [list D $bx1 0 S 0 $bx2] {
+        select clear
+        box values ${x1}um ${by1}um ${x2}um ${by2}um
+        select area metal1
+        dict set geometry $terminal [select bbox]
+    }
+    foreach layer {poly hvndiff hvpdiff} {
+        select clear
+        box values ${bx1}um ${by1}um ${bx2}um ${by2}um
+        select area $layer
+        set found [select bbox]
+        if {[lindex $found 2] - [lindex $found 0] > 0.01} {
+            dict set geometry $layer $found
+        }
+    }
+    select clear
+    load $parent
+    dict set device_cache $def $geometry
+    return $geometry
+}
+
+# Place device NAME of the network at (x, y), its channel centre.  A flipped
+# device has its drain on the right.
+proc od::device {name x y {flip 0}} {
+    variable cell
+    variable generators
+    set device [dict get [od::net $cell devices] $name]
+    set type [dict get $device type]
+    set def [magic::gencell_makecell [dict get $generators $type] \
+        w [dict get $device w] l [dict get $device l] nf 1 m 1 \
+        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 guard 0]
+    set geometry [od::probe $def]
+
+    box values 0 0 0 0
+    if {$flip} {
+        getcell $def child 0 0 parent [od::um $x] [od::um $y] h
+    } else {
+        getcell $def child 0 0 parent [od::um $x] [od::um $y]
+    }
+    identify $name
+    select clear
+
+    set placed {}
+    dict for {key rect} $geometry {
+        lassign $rect x1 y1 x2 y2
+        if {$flip} {
+            set rect [list [expr {$x - $x2}] [expr {$y + $y1}] \
+                [expr {$x - $x1}] [expr {$y + $y2}]]
+        } else {
+            set rect [list [expr {$x + $x1}] [expr {$y + $y1}] \
+                [expr {$x + $x2}] [expr {$y + $y2}]]
+        }
+        dict set placed $key $rect
+    }
+    if {$flip} {
+        set drain [dict get $placed S]
+        dict set placed S [dict get $placed D]
+        dict set placed D $drain
+    }
+    return $placed
+}
+
+# ------------------------------------------------------------------------------
+#  Contacts
+# ------------------------------------------------------------------------------
+
+# Poly contact centred at (x, y) with its poly and Metal1 enclosures
+proc od::poly_contact {x y} {
+    set half [expr {[od::rule Cnt.a] / 2.0}]
+    set poly [expr {$half + [od::rule Cnt.d]}]
+    set metal_x [expr {$half + [od::rule M1.c]}]
+    set metal_y [expr {$half + [od::rule M1.c1]}]
+    od::rect poly [expr {$x - $poly}] [expr {$y - $poly}] \
+        [expr {$x + $poly}] [expr {$y + $poly}]
+    od::rect polycont [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+    od::rect metal1 [expr {$x - $metal_x}] [expr {$y - $metal_y}] \
+        [expr {$x + $metal_x}] [expr {$y + $metal_y}]
+}
+
+# A tap of diffusion type DIFF with contact type CONTACT over the given box
+proc od::tap {diff contact x1 y1 x2 y2} {
+    set inset [od::rule Cnt.c]
+    set cx1 [expr {$x1 + $inset}]
+    set cy1 [expr {$y1 + $inset}]
+    set cx2 [expr {$x2 - $inset}]
+    set cy2 [expr {$y2 - $inset}]
+    set side [od::rule M1.c]
+    set end [od::rule M1.c1]
+    od::rect $diff $x1 $y1 $x2 $y2
+    od::rect $contact $cx1 $cy1 $cx2 $cy2
+    od::rect metal1 [expr {$cx1 - $side}] [expr {$cy1 - $end}] \
+        [expr {$cx2 + $side}] [expr {$cy2 + $end}]
+    return [list [expr {$cx1 - $side}] [expr {$cy1 - $end}] \
+        [expr {$cx2 + $side}] [expr {$cy2 + $end}]]
+}
+
+# The cut list is a property, so it is saved with the cell and the hints
+# can be set again in any later session.
+proc od::psd_cut {x1 y1 x2 y2} {
+    set cuts [string map {none {}} [property od_psd_cuts]]
+    property od_psd_cuts [od::coordinates [concat $cuts $x1 $y1 $x2 $y2]]
+}

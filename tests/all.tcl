@@ -1,0 +1,100 @@
+# ==============================================================================
+#  all.tcl    Runs every tcltest suite inside Magic
+# ==============================================================================
+
+package require tcltest
+
+set tests_dir [file dirname [file normalize [info script]]]
+set od_root [file dirname $tests_dir]
+lappend auto_path [file join $od_root tcl]
+package require od
+
+# ------------------------------------------------------------------------------
+#  Listed misses
+# ------------------------------------------------------------------------------
+
+# Cases that fail and stay in; each line of tests/misses names one test
+set misses {}
+set handle [open [file join $tests_dir misses]]
+foreach line [split [read $handle] \n] {
+    set line [string trim $line]
+    if {$line eq {} || [string index $line 0] eq "#"} continue
+    lappend misses [lindex $line 0]
+}
+close $handle
+
+# ------------------------------------------------------------------------------
+#  Suites
+# ------------------------------------------------------------------------------
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] od_tests_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+set report [file join $scratch od_tests.out]
+tcltest::configure -singleproc 1 -testdir $tests_dir -tmpdir $scratch \
+    -outfile $report -verbose {body error}
+
+set broken {}
+foreach suite [lsort [glob -directory $tests_dir *.test]] {
+    if {[catch {source $suite} message]} {
+        lappend broken "[file tail $suite]: $message"
+    }
+}
+
+set handle [open $report]
+set text [read $handle]
+close $handle
+puts $text
+
+set failed [regexp -all -inline -line {^==== (\S+) FAILED} $text]
+set failed_names {}
+foreach {line name} $failed {
+    lappend failed_names $name
+}
+set failed_names [lsort -unique $failed_names]
+
+# ------------------------------------------------------------------------------
+#  Verdict
+# ------------------------------------------------------------------------------
+
+# Each suite's cleanupTests prints its counts and clears them
+set total 0
+set passed 0
+set count_failed [llength $broken]
+foreach {line suite all pass skip fail} [regexp -all -inline -line \
+        {^(\S+):\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text] {
+    incr total $all
+    incr passed $pass
+    incr count_failed $fail
+}
+set unexpected {}
+foreach name $failed_names {
+    if {$name ni $misses} {
+        lappend unexpected $name
+    }
+}
+foreach name $misses {
+    if {$name ni $failed_names} {
+        puts "listed miss $name now passes: remove it from tests/misses"
+        lappend unexpected $name
+    }
+}
+foreach name $failed_names {
+    if {$name in $misses} {
+        puts "miss (listed, does not fail CI): $name"
+    }
+}
+foreach line $broken {
+    puts "suite could not run: $line"
+}
+if {$total == 0} {
+    lappend unexpected "no test ran"
+}
+
+puts "$passed passed, $count_failed failed"
+if {[llength $unexpected] > 0 || [llength $broken] > 0} {
+    puts "unexpected: $unexpected"
+    exit 1
+}
+file delete -force $scratch
+quit -noprompt

@@ -1,0 +1,72 @@
+# ==============================================================================
+#  rebuild.test    Redrawn views equal the committed ones
+# ==============================================================================
+
+package require tcltest
+namespace import -force ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set rebuild_dir [od_test::scratch rebuild]
+set first [file join $rebuild_dir first]
+set second [file join $rebuild_dir second]
+od_test::draw {hv_inv_x1 hv_tap} [file join $first views] [file join $first build]
+after 2000
+od_test::draw {hv_inv_x1 hv_tap} [file join $second views] [file join $second build]
+
+# Relative names of every file under a folder
+proc view_files {folder} {
+    set names {}
+    foreach kind [glob -nocomplain -type d -directory $folder *] {
+        foreach file [glob -nocomplain -type f -directory $kind *] {
+            lappend names [file join [file tail $kind] [file tail $file]]
+        }
+    }
+    return [lsort $names]
+}
+
+proc differing {left right} {
+    set names [view_files $left]
+    if {$names ne [view_files $right]} {
+        return [list file lists differ: $names / [view_files $right]]
+    }
+    set result {}
+    foreach name $names {
+        if {[od_test::read_file [file join $left $name]] ne [od_test::read_file [file join $right $name]]} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+#  Two drawings and the committed views
+# ------------------------------------------------------------------------------
+
+test rebuild-1.1 {two drawings 2 s apart give the same views} -body {
+    differing [file join $first views] [file join $second views]
+} -result {}
+
+test rebuild-1.2 {a drawing gives the committed views} -body {
+    differing [file join $od_test::root views] [file join $first views]
+} -result {}
+
+test rebuild-1.3 {no timestamp other than 0 stands in a .mag} -body {
+    set stamps {}
+    foreach file [glob -directory [file join $first views mag] *.mag] {
+        foreach {line value} [regexp -all -inline -line {^timestamp (\d+)$} [od_test::read_file $file]] {
+            if {$value != 0} { lappend stamps [file tail $file] }
+        }
+    }
+    set stamps
+} -result {}
+
+test rebuild-1.4 {a changed view is told apart} -body {
+    set copy [file join $rebuild_dir changed]
+    file copy [file join $first views] $copy
+    set handle [open [file join $copy spice hv_inv_x1.spice] a]
+    puts $handle "* one more line"
+    close $handle
+    differing [file join $first views] $copy
+} -result {spice/hv_inv_x1.spice}
+
+cleanupTests

@@ -1,0 +1,69 @@
+# ==============================================================================
+#  template.test    Row template values against the kit LEF
+# ==============================================================================
+
+package require tcltest
+namespace import -force ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+od::rules load
+od::template hv12
+set cases [file join $od_test::tests_dir cases]
+
+# ------------------------------------------------------------------------------
+#  Values
+# ------------------------------------------------------------------------------
+
+test template-1.1 {row height is 5.04 um, the hand value of 12 x 0.42} -body {
+    format %.3f [od::tpl height]
+} -result 5.040
+
+test template-1.2 {row height is 12 Metal1 pitches of the kit LEF} -body {
+    set pitch [dict get [od::lef_layer [od::tech_lef] Metal1] pitch]
+    expr {abs([od::tpl height] - 12 * $pitch) < 1e-9}
+} -result 1
+
+test template-1.3 {site width is the Metal2 pitch, 0.48 um} -body {
+    list [format %.3f [od::tpl pitch_x]] \
+        [expr {abs([od::tpl pitch_x] - [dict get [od::lef_layer [od::tech_lef] Metal2] pitch]) < 1e-9}]
+} -result {0.480 1}
+
+test template-1.4 {rails are at least M1.a wide} -body {
+    expr {[od::tpl rail] >= [od::rule M1.a]}
+} -result 1
+
+test template-1.5 {well edge lies on Metal1 track line 5} -body {
+    format %.3f [od::tpl well_y]
+} -result 2.100
+
+test template-1.6 {diffusion bands keep NW.d1 and NW.c1 from the well edge} -body {
+    list [format %.3f [expr {[od::tpl well_y] - [od::tpl n_top]}]] \
+        [format %.3f [expr {[od::tpl p_bottom] - [od::tpl well_y]}]]
+} -result {0.620 0.620}
+
+# ------------------------------------------------------------------------------
+#  Bad input
+# ------------------------------------------------------------------------------
+
+test template-2.1 {a missing LEF fails} -body {
+    od::template hv12 -lef [file join $cases no_such.lef]
+} -returnCodes error -match glob -result {*no_such.lef can't be read*}
+
+test template-2.2 {a LEF without a Metal1 pitch fails} -body {
+    od::template hv12 -lef [file join $cases metal1_no_pitch.lef]
+} -returnCodes error -match glob -result {*no PITCH for layer Metal1*}
+
+test template-2.3 {a garbled Metal1 pitch fails} -body {
+    od::template hv12 -lef [file join $cases metal1_bad_pitch.lef]
+} -returnCodes error -match glob -result {*PITCH of Metal1*not a number*}
+
+test template-2.4 {an unknown template fails} -body {
+    od::template hv9
+} -returnCodes error -match glob -result {*unknown template hv9*}
+
+test template-2.5 {a failed set-up keeps the last template} -body {
+    catch {od::template hv12 -lef [file join $cases metal1_no_pitch.lef]}
+    format %.3f [od::tpl height]
+} -result 5.040
+
+cleanupTests
