@@ -41,6 +41,19 @@ test template-1.6 {diffusion bands keep NW.d1 and NW.c1 from the well edge} -bod
         [format %.3f [expr {[od::tpl p_bottom] - [od::tpl well_y]}]]
 } -result {0.620 0.620}
 
+test template-1.7 {tap pitch for a 2.4 um tap is 37.44 um, the hand value} -body {
+    format %.3f [od::tap_pitch 2.4]
+} -result 37.440
+
+test template-1.8 {tap pitch stays on whole sites} -body {
+    set sites [expr {[od::tap_pitch 2.4] / [od::tpl pitch_x]}]
+    expr {abs($sites - round($sites)) < 1e-9}
+} -result 1
+
+test template-1.9 {a tap as wide as twice LU.a leaves no room} -body {
+    od::tap_pitch 40.0
+} -returnCodes error -match glob -result {*leaves no room*}
+
 # ------------------------------------------------------------------------------
 #  Bad input
 # ------------------------------------------------------------------------------

@@ -152,6 +152,24 @@ proc od::track_y {index} {
 }
 
 # ------------------------------------------------------------------------------
+#  Tap pitch
+# ------------------------------------------------------------------------------
+
+# Largest centre-to-centre pitch of hv_tap cells of the given width in one
+# row, in whole sites.  Midway between two taps a diffusion lies half a pitch
+# less half a tap from a tie, and that distance must stay one tap width
+# inside LU.a (NWell ties) and LU.b (substrate ties).
+proc od::tap_pitch {tap_width} {
+    set reach [expr {min([od::rule LU.a], [od::rule LU.b])}]
+    set pitch [expr {2.0 * ($reach - $tap_width) + $tap_width}]
+    if {$pitch <= $tap_width} {
+        od::fail "tap width $tap_width um leaves no room between taps"
+    }
+    set sites [expr {int(floor($pitch / [od::tpl pitch_x] + 1e-9))}]
+    return [od::on_grid [expr {$sites * [od::tpl pitch_x]}]]
+}
+
+# ------------------------------------------------------------------------------
 #  Site LEF
 # ------------------------------------------------------------------------------
 
