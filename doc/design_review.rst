@@ -1,0 +1,183 @@
+=============
+Design review
+=============
+
+The plan was reviewed twice before any cell was drawn. The first review worked
+schematic decks with the kit's hv models and found nine faults, all of which
+changed the plan. The second listed five cases from reading the plan, and the
+shortest simulation or hand calculation that would show each was run for it.
+Every case stays in this table with the test or run that covers it. A case
+whose part is not drawn yet names the pending row of ``signoff/pending`` that
+holds it open.
+
+1. First review
+===============
+
+The following table gives the nine faults of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1.1
+     - Dropping the internal precharge of sabl_xor2_x1 could not fail a history
+       row limited to 1 percent. With the always-on bridge the clean cell read
+       0.005 to 0.012 percent and the faulty one 0.12 to 0.45 percent, and a
+       50 ps step blurred the two. The patch had no build step.
+     - high
+     - The energy decks drive inputs that fall 0, 0.2 and 0.5 ns after CLK,
+       with a 5 ps step, reltol 1e-4 and a halving check, against a history
+       limit of 0.05 percent. Every fault entry carries a build command. The
+       bridge stays, because replacing it raised the clean spread.
+     - History bench on the extracted sabl_xor2_x1, clean and patched, then
+       ``signoff run --only spec,faults``. Not built yet:
+       ``plan:cell:sabl_xor2_x1``, ``plan:fault:xor_no_internal_precharge``.
+   * - 1.2
+     - A pSD hint over the NMOS half turned the NMOS source and drain into P+,
+       because the kit's GDS output adds the hint after its last subtraction.
+       The GDS read back held no sg13_hv_nmos.
+     - high
+     - The pSD hint covers only the upper band, from the well edge to the top
+       edge, and is cut around every ntap1.
+     - drc and lvs of hv_inv_x1 and hv_tap in ``.ci/run``;
+       ``layout-1.1``, ``layout-1.3`` and ``layout-2.1`` read pSD back from the
+       GDS, the last one with a hint one grid step into the NMOS diffusion.
+   * - 1.3
+     - While equalised, the trng_meta_x1 pair sits at 1.49 to 1.55 V (typ) and
+       buffers pass that level on to R and R_N.
+     - high
+     - R and R_N are held in a set-reset latch whose inputs are disabled while
+       CLK is high, and resolution time is measured on the pair.
+     - Extracted cell at both corners, offsets of both signs. Not built yet:
+       ``plan:cell:trng_meta_x1``. Cases 2.3 to 2.5 below stand against this
+       latch.
+   * - 1.4
+     - A set-reset latch in dr_dff_x1 drew 33 to 38 fC on a flip and under
+       2.3 fC on a hold, so the register's charge tracked the Hamming distance.
+     - high
+     - Return-to-zero storage in which every node switches each cycle, chosen
+       by a study of at least two candidates, with a spread figure.
+     - Energy bench of dr_dff_x1 over its four transitions of D and the block
+       correlation. Not built yet: ``plan:cell:dr_dff_x1``,
+       ``plan:spec:dr_dff_x1_spread``.
+   * - 1.5
+     - A register capturing on the rising edge saw D = D_N = 0 at the slow
+       corner, where the data are complete about 0.69 ns after the edge.
+     - high
+     - dr_dff_x1 captures at the falling edge; the block runs a 10 ns clock.
+     - Verilog and extracted ngspice runs of the block at the slow corner,
+       checking q against d xor k. Not built yet: ``plan:block:demonstrator``.
+   * - 1.6
+     - Magic writes the save time into every ``.mag`` and ``use`` line, so a
+       rebuilt view never equalled the committed one.
+     - high
+     - ``od::views`` sets every timestamp to 0 and keeps device subcells beside
+       the cell.
+     - ``rebuild-1.1`` to ``rebuild-1.3`` (two drawings 2 s apart and the
+       committed views) and the rebuilt check of ``signoff run``.
+   * - 1.7
+     - The rule-move test widened M1.b in the Magic copy only, which
+       ``od::rules`` overrides with the KLayout value, so no edge moved.
+     - medium
+     - The test widens M1.b in both copies; a second case widens the Magic copy
+       alone and expects ``od::rules check`` to report it.
+     - ``rulemove-1.1`` to ``rulemove-2.2``.
+   * - 1.8
+     - The planned flow needed about 103 minutes on two cores.
+     - high
+     - A budget of about 100 CPU-minutes, 5 by 5 delay tables, 3 by 3
+       constraint tables, each study run once, block vectors in chunks; CI
+       prints every step's minutes.
+     - ``.ci/run`` prints the minutes of each step and its total, also under
+       ``taskset -c 0,1``. The budget itself is open until characterisation
+       and the block exist.
+   * - 1.9
+     - The block left out hv_nand2_x1 and hv_xor2_x1, and the routed check
+       needs every row cell.
+     - high
+     - A static check lane of hv_xor2_x1 and hv_nand2_x1 computes the parity
+       of y and an all-ones flag.
+     - ``signoff run --only routed``. Not built yet: ``oddrail:routed``,
+       ``plan:block:demonstrator``.
+
+2. Second review
+================
+
+The following table gives the five cases of the second review. Cases 2.3 to
+2.5 were run as schematic decks of the planned trng_meta_x1 circuit in
+``bench/review/`` (``bench/review/run.sh``, typ corner, 25 C), with W 1 um on
+every device, 2 fF on each internal node and 5 fF on R and R_N.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 2.1
+     - The router treats Y and Y_N as unrelated nets. A 10 um longer Y wire at
+       0.15 fF/um adds 1.5 fF, 4.95 fC at 3.3 V, or 2.5 percent of a 200 fC
+       cycle, against a cell spread limit of 0.1 percent (under 0.4 um of
+       difference). The kit LEF's Metal2 values give 0.093 fF/um for a 0.20 um
+       wire, which still leaves 1.5 percent. Single cells with equal loads
+       cannot show it.
+     - high
+     - Not built yet. Each pair must be routed as one matched pair, with a
+       limit on the extracted mismatch of every routed pair and on the
+       correlation of the register lane.
+     - Hand calculation above. Open as ``plan:review:routed_pair_mismatch``.
+   * - 2.2
+     - When CLK falls, the SABL gates release D and D_N while the inverted
+       clock starts the sense stage of dr_dff_x1. A 0.3 ns earlier XOR clock
+       leaf and a 0.2 ns release lose the bit, and no timing arc covers the
+       falling CLK to falling output.
+     - high
+     - Not built yet. SABL gates get an earliest CLK-fall to output-fall arc;
+       dr_dff_x1 hold is checked against it with routed clock skew at both
+       corners, and the routed simulation compares q with the sum.
+     - Open as ``plan:review:register_release_race``.
+   * - 2.3
+     - Mismatch, not noise, decides the random bit. The planned pair gave an
+       offset sigma of 11.2 mV over 40 mismatch samples against 0.80 mV of
+       kT/C noise across the pair (14 times), and 77.5 percent of the samples
+       lie beyond three noise sigmas, so most chips give a nearly constant bit.
+     - high
+     - Not built yet. The cell needs offset trim or a loop that nulls the
+       pair's offset, and bit balance must run over mismatch samples as well
+       as noise, with a stated limit.
+     - ``bench/review/case3_trng_offset.sp``. Open as
+       ``plan:review:trng_offset``.
+   * - 2.4
+     - The set-reset latch that holds R draws more charge on a toggle than on
+       a hold. The planned cell drew 902.9 fC (0 to 0), 956.7 fC (0 to 1),
+       904.8 fC (1 to 1) and 956.6 fC (1 to 0): 52.8 fC more on a toggle, a
+       spread of 5.6 percent, so the supply shows when the mask bit changes.
+     - high
+     - Not built yet. The latch must be balanced, for example by a companion
+       that toggles whenever R holds, and the cell gets a charge-spread figure
+       over the four transitions of R with its block load.
+     - ``bench/review/case4_trng_latch_charge.sp``. Open as
+       ``plan:review:trng_latch_charge``.
+   * - 2.5
+     - The latch is enabled while both pair nodes are still near mid-supply.
+       At the sizes above the pair equalises at 1.35 V, below the 1.42 V at
+       which the gating gates would lift R_N by 10 percent, and R dipped by
+       only 2.1 percent at offsets of 1 mV and 0.1 mV. With a pair PMOS of
+       2 um the pair equalises at 1.54 V, near the plan's 1.5 V, and a pair
+       held there drives the latch to R = R_N = 1.
+     - high
+     - Not built yet. The pair's equalised level must stay below the
+       threshold of the gating gates at every corner, or a metastability
+       filter must assert set or reset only once the nodes differ by more than
+       a threshold voltage. R and R_N are checked for glitches at small
+       offsets.
+     - ``bench/review/case5_trng_latch_glitch.sp``. Open as
+       ``plan:review:trng_latch_midlevel``.
