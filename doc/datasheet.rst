@@ -103,3 +103,26 @@ because the kit's DRC deck takes a narrower ntap1 for a buried-layer shape
 (NBL.a). The cell is five sites wide so that the NWell encloses the ntap1 by
 NW.e1 (0.62 um) inside the cell itself. The pSD hint is cut across the whole
 cell from pSD.d below the ntap1 to the top edge.
+
+3. Cells to come
+================
+
+The SABL gates, dr_dff_x1, rpfl_xnor2_x1, trng_meta_x1, the static peers and
+the demonstrator block are not drawn yet. The second review of the plan set
+the following requirements on them, which stand in ``signoff/pending`` until
+they are met.
+
+* Y and Y_N of every routed pair are routed as a matched pair, and the
+  extracted mismatch of every routed pair and the correlation of the register
+  lane carry limits.
+* SABL gates get an arc for the earliest fall of an output after the fall of
+  CLK, and the hold time of dr_dff_x1 is checked against it with the routed
+  clock skew at both corners. The routed simulation compares q with the sum.
+* trng_meta_x1 nulls the offset of its pair by trim or feedback, and its bit
+  balance is run over mismatch samples as well as noise, with a stated limit.
+* The latch that holds R draws the same charge on a hold as on a toggle, and
+  a charge-spread figure over the four transitions of R, with its block load,
+  is measured.
+* The equalised level of the pair stays below the threshold of the gates that
+  set and reset the latch at every corner, or a metastability filter sits
+  between them, and R and R_N are checked for glitches at small offsets.

@@ -125,7 +125,7 @@ every device, 2 fF on each internal node and 5 fF on R and R_N.
    * - 2.1
      - The router treats Y and Y_N as unrelated nets. A 10 um longer Y wire at
        0.15 fF/um adds 1.5 fF, 4.95 fC at 3.3 V, or 2.5 percent of a 200 fC
-       cycle, against a cell spread limit of 0.1 percent (under 0.4 um of
+       cycle, against a cell spread limit of 0.1 percent (about 0.4 um of
        difference). The kit LEF's Metal2 values give 0.093 fF/um for a 0.20 um
        wire, which still leaves 1.5 percent. Single cells with equal loads
        cannot show it.
