@@ -29,13 +29,13 @@ if {$x1 < [od::rule NW.e1]} {
 
 # Substrate tie to VSS
 set bottom [od::tpl n_bottom]
-lassign [od::tap hvpsubdiff hvpsubdiffcont $x1 $bottom $x2 [expr {$bottom + $size}]] \
+lassign [od::tap hvptap hvptapc $x1 $bottom $x2 [expr {$bottom + $size}]] \
     mx1 my1 mx2 my2
 od::rect metal1 $mx1 0 $mx2 $my2
 
 # Well tie to VDD
 set top [od::tpl p_top]
-lassign [od::tap hvnsubdiff hvnsubdiffcont $x1 [expr {$top - $size}] $x2 $top] \
+lassign [od::tap hvntap hvntapc $x1 [expr {$top - $size}] $x2 $top] \
     mx1 my1 mx2 my2
 od::rect metal1 $mx1 $my1 $mx2 $height
 

@@ -5,19 +5,19 @@ timestamp 0
 rect -1000 -1016 1240 1539
 << nwell >>
 rect 0 210 240 539
-<< hvpsubdiff >>
+<< hvptapdiff >>
 rect 70 120 170 127
 rect 70 34 77 120
 rect 163 34 170 120
 rect 70 27 170 34
-<< hvnsubdiff >>
+<< hvntapdiff >>
 rect 70 470 170 477
 rect 70 384 77 470
 rect 163 384 170 470
 rect 70 377 170 384
-<< hvpsubdiffcont >>
+<< hvptapdiffcont >>
 rect 77 34 163 120
-<< hvnsubdiffcont >>
+<< hvntapdiffcont >>
 rect 77 384 163 470
 << metal1 >>
 rect 0 488 240 520
