@@ -55,6 +55,26 @@ test template-1.9 {a tap as wide as twice LU.a leaves no room} -body {
 } -returnCodes error -match glob -result {*leaves no room*}
 
 # ------------------------------------------------------------------------------
+#  pSD hint cuts
+# ------------------------------------------------------------------------------
+
+test template-3.1 {a cut across the whole width leaves the bands below and above} -body {
+    od::subtract_box {{0 2.1 2.4 5.04}} {0 3.59 2.4 5.04}
+} -result {{0 2.1 2.4 3.59}}
+
+test template-3.2 {a cut inside a box leaves four pieces around it} -body {
+    od::subtract_box {{0 0 4 4}} {1 1 2 2}
+} -result {{0 0 4 1} {0 2 4 4} {0 1 1 2} {2 1 4 2}}
+
+test template-3.3 {a cut that only touches a box leaves it whole} -body {
+    od::subtract_box {{0 0 4 4}} {4 0 5 4}
+} -result {{0 0 4 4}}
+
+test template-3.4 {a cut one grid step into a box takes that step} -body {
+    od::subtract_box {{0 0 4 4}} {3.995 0 5 4}
+} -result {{0 0 3.995 4}}
+
+# ------------------------------------------------------------------------------
 #  Bad input
 # ------------------------------------------------------------------------------
 
