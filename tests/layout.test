@@ -42,8 +42,7 @@ test layout-1.4 {cell boxes are whole sites by the row height} -body {
 proc psd_hint_at {bottom name} {
     global layout_dir
     addpath [file join $layout_dir views mag]
-    load hv_inv_x1
-    od::hints
+    od::load_cell hv_inv_x1
     property MASKHINTS_PSD [od::coordinates [list 0 $bottom [property od_width] [od::tpl height]]]
     set gds [file join $layout_dir build gds $name.gds]
     gds write $gds
@@ -60,6 +59,12 @@ test layout-2.2 {a pSD hint that only touches the NMOS diffusion is not} -body {
     set facts [psd_hint_at [dict get $inverter nmos_active_top_um] psd_touch]
     dict get $facts psd_over_nmos_um2
 } -result 0.000000
+
+test layout-2.3 {hints of a cell od did not draw are refused} -body {
+    cellname create od_test_foreign
+    load od_test_foreign
+    od::hints
+} -returnCodes error -match glob -result {*od_test_foreign names no od template*}
 
 # ------------------------------------------------------------------------------
 #  Probe input

@@ -94,7 +94,15 @@ proc od::properties {} {
 # Mask hints live only in the session that sets them, so they are set again
 # from the template before every GDS write.
 proc od::hints {} {
+    set cell [cellname list self]
     set width [property od_width]
+    set name [property od_template]
+    if {$width eq {} || $name eq {}} {
+        od::fail "cell $cell names no od template or width, so od did not draw it"
+    }
+    if {$name ne [od::tpl name]} {
+        od::template $name
+    }
     set height [od::tpl height]
     set psd_cuts {}
     foreach {x1 y1 x2 y2} [string map {none {}} [property od_psd_cuts]] {
@@ -120,6 +128,15 @@ proc od::coordinates {values} {
         lappend result [format %.3f $value]
     }
     return [join $result " "]
+}
+
+# Load a drawn cell and set its mask hints again
+proc od::load_cell {name} {
+    load $name
+    if {[cellname list self] ne $name} {
+        od::fail "cell $name could not be loaded"
+    }
+    od::hints
 }
 
 # Remove one box from a list of boxes, keeping the rest as rectangles

@@ -64,8 +64,7 @@ proc od::write_mag {cell} {
 }
 
 proc od::write_gds {cell} {
-    load $cell
-    od::hints
+    od::load_cell $cell
     set file [od::build_path gds $cell.gds]
     gds write $file
     return $file
