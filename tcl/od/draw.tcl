@@ -77,6 +77,7 @@ proc od::properties {} {
     property LEFsite [od::tpl site]
     property LEFsymmetry "X Y"
     property od_template [od::tpl name]
+    property od_generator "od::views from cells/$cell.tcl"
     property od_width $width
     property od_psd_cuts none
 

@@ -46,6 +46,7 @@ string FIXED_BBOX 0 0 384 1008
 string LEFclass CORE
 string LEFsite oddrail_hv
 string LEFsymmetry X Y
+string od_generator od::views from cells/hv_inv_x1.tcl
 string od_psd_cuts none
 string od_template hv12
 string od_width 1.92

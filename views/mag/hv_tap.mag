@@ -36,6 +36,7 @@ string FIXED_BBOX 0 0 240 504
 string LEFclass CORE
 string LEFsite oddrail_hv
 string LEFsymmetry X Y
+string od_generator od::views from cells/hv_tap.tcl
 string od_psd_cuts 0.000 3.590 2.400 5.040
 string od_template hv12
 string od_width 2.4
