@@ -94,8 +94,8 @@ The following table gives the nine faults of the first review.
        constraint tables, each study run once, block vectors in chunks; CI
        prints every step's minutes.
      - ``.ci/run`` prints the minutes of each step and its total. With the two
-       cells of this release it took 0.5 min on 8 cores and 0.8 min under
-       ``taskset -c 0,1`` (runs of 2026-12-19 on a clean clone). The budget
+       cells of this release it took 0.5 min on 8 cores and 0.7 to 0.8 min under
+       ``taskset -c 0,1`` (runs of 2026-12-19 on clean clones). The budget
        itself is open until characterisation and the block exist.
    * - 1.9
      - The block left out hv_nand2_x1 and hv_xor2_x1, and the routed check
