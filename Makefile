@@ -8,7 +8,7 @@ export PDK_ROOT PYTHON_EXE
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS   := hv_inv_x1 hv_tap hv_fill1
+CELLS   := hv_inv_x1 hv_tap hv_fill1 sabl_and2_x1 sabl_xor2_x1
 REBUILT := build/rebuilt/views
 BLOCK   := build/block
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt

@@ -259,11 +259,6 @@ proc od::device {name x y {flip 0}} {
         }
         dict set placed $key $rect
     }
-    if {$flip} {
-        set drain [dict get $placed S]
-        dict set placed S [dict get $placed D]
-        dict set placed D $drain
-    }
     return $placed
 }
 

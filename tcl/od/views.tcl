@@ -4,8 +4,8 @@
 
 namespace eval od {
     # LEF layers, by where they may stand in a written abstract
-    variable lef_port_layers    {Metal1}
-    variable lef_obs_layers     {Metal1 Via1 Metal2}
+    variable lef_port_layers    {Metal1 Metal2}
+    variable lef_obs_layers     {Metal1 Via1 Metal2 Via2 Metal3}
     variable view_kinds         {mag spice verilog lef}
 
     # Lines od::check_lef accepts as they stand, by block
@@ -145,7 +145,7 @@ proc od::write_lef {cell file} {
     # keeps the gate poly, which Magic reaches through the gate contact, out
     # of the input pins.  -toplayer is not used because it drops the Metal1
     # of any pin that also reaches Metal2.
-    lef write $raw -nomaster
+    lef write $raw -nomaster -pinonly
     if {![file exists $raw]} {
         od::fail "Magic wrote no LEF for $cell to $raw"
     }

@@ -25,8 +25,7 @@ MACRO hv_inv_x1
     ANTENNADIFFAREA 1.020000 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.285 2.840 0.700 4.700 ;
-        RECT 0.285 0.340 0.675 2.840 ;
+        RECT 0.285 0.340 0.675 4.700 ;
     END
   END Y
   PIN VDD
@@ -35,7 +34,6 @@ MACRO hv_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 0.000 4.880 1.920 5.200 ;
-        RECT 1.220 2.840 1.480 4.880 ;
     END
   END VDD
   PIN VSS
@@ -43,10 +41,15 @@ MACRO hv_inv_x1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 1.245 0.160 1.505 1.200 ;
         RECT 0.000 -0.160 1.920 0.160 ;
     END
   END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 0.675 2.840 0.700 4.700 ;
+        RECT 1.220 2.840 1.480 4.880 ;
+        RECT 1.245 0.160 1.505 1.200 ;
+  END
 END hv_inv_x1
 END LIBRARY
 

@@ -16,7 +16,6 @@ MACRO hv_tap
     PORT
       LAYER Metal1 ;
         RECT 0.000 4.880 1.920 5.200 ;
-        RECT 0.690 4.110 1.230 4.880 ;
     END
   END VDD
   PIN VSS
@@ -24,10 +23,14 @@ MACRO hv_tap
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.690 0.160 1.230 0.930 ;
         RECT 0.000 -0.160 1.920 0.160 ;
     END
   END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 0.690 4.110 1.230 4.880 ;
+        RECT 0.690 0.160 1.230 0.930 ;
+  END
 END hv_tap
 END LIBRARY
 

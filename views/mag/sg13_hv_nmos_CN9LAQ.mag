@@ -3,9 +3,7 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -2045 2100 2045 2136
-rect -2113 -2100 2113 2100
-rect -2045 -2136 2045 -2100
+rect -2113 -2136 2113 2136
 << hvnmos >>
 rect -45 -100 45 100
 << hvndiff >>
@@ -30,9 +28,9 @@ rect 57 -86 67 86
 rect 99 -86 109 86
 << labels >>
 rlabel hvndiffc -83 0 -83 0 0 D
-port 3 nsew
+port 103 nsew
 rlabel hvndiffc 83 0 83 0 0 S
-port 4 nsew
+port 104 nsew
 << properties >>
 string gencell sg13_hv_nmos
 string library sg13g2

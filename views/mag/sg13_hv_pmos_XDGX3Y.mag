@@ -29,9 +29,9 @@ rect 26 -93 31 93
 rect 47 -93 52 93
 << labels >>
 rlabel hvpdiffc -39 0 -39 0 0 D
-port 1 nsew
+port 21 nsew
 rlabel hvpdiffc 39 0 39 0 0 S
-port 2 nsew
+port 22 nsew
 << properties >>
 string gencell sg13_hv_pmos
 string library sg13g2

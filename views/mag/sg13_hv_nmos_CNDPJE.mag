@@ -1,0 +1,38 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< checkpaint >>
+rect -2113 -2086 2113 2086
+<< hvnmos >>
+rect -45 -50 45 50
+<< hvndiff >>
+rect -113 36 -45 50
+rect -113 -36 -99 36
+rect -67 -36 -45 36
+rect -113 -50 -45 -36
+rect 45 36 113 50
+rect 45 -36 67 36
+rect 99 -36 113 36
+rect 45 -50 113 -36
+<< hvndiffc >>
+rect -99 -36 -67 36
+rect 67 -36 99 36
+<< poly >>
+rect -45 50 45 86
+rect -45 -86 45 -50
+<< metal1 >>
+rect -109 -36 -99 36
+rect -67 -36 -57 36
+rect 57 -36 67 36
+rect 99 -36 109 36
+<< labels >>
+rlabel hvndiffc -83 0 -83 0 0 D
+port 7 nsew
+rlabel hvndiffc 83 0 83 0 0 S
+port 8 nsew
+<< properties >>
+string gencell sg13_hv_nmos
+string library sg13g2
+string parameters w 0.5 l 0.45 m 1 nf 1 diffcov 100 polycov 100 guard 0 glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100 topc 0 botc 0 poverlap 0 doverlap 1 lmin 0.45 wmin 0.15 class mosfet compatible {sg13_lv_nmos sg13_hv_nmos} full_metal 1 conn_gates 0 gate_ring 0 doports 1 viasrc 0 viadrn 0 viagate 0 ccols 1 viagb 0 viagr 0 viagl 0 viagt 0
+<< end >>

@@ -1,0 +1,39 @@
+magic
+tech ihp-sg13g2
+timestamp 0
+<< checkpaint >>
+rect -1116 -1087 1116 1087
+<< nwell >>
+rect -116 -87 116 87
+<< hvpmos >>
+rect -20 -25 20 25
+<< hvpdiff >>
+rect -54 18 -20 25
+rect -54 -18 -47 18
+rect -31 -18 -20 18
+rect -54 -25 -20 -18
+rect 20 18 54 25
+rect 20 -18 31 18
+rect 47 -18 54 18
+rect 20 -25 54 -18
+<< hvpdiffc >>
+rect -47 -18 -31 18
+rect 31 -18 47 18
+<< poly >>
+rect -20 25 20 43
+rect -20 -43 20 -25
+<< metal1 >>
+rect -52 -18 -47 18
+rect -31 -18 -26 18
+rect 26 -18 31 18
+rect 47 -18 52 18
+<< labels >>
+rlabel hvpdiffc -39 0 -39 0 0 D
+port 15 nsew
+rlabel hvpdiffc 39 0 39 0 0 S
+port 16 nsew
+<< properties >>
+string gencell sg13_hv_pmos
+string library sg13g2
+string parameters w 0.5 l 0.4 m 1 nf 1 diffcov 100 polycov 100 guard 0 glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100 topc 0 botc 0 poverlap 0 doverlap 1 lmin 0.4 wmin 0.15 class mosfet compatible {sg13_lv_pmos sg13_hv_pmos} full_metal 1 conn_gates 0 gate_ring 0 ccols 1 viasrc 0 viadrn 0 viagate 0 viagb 0 viagr 0 viagl 0 viagt 0 doports 1
+<< end >>
