@@ -12,8 +12,10 @@ set_thread_count $jobs
 
 read_lef $tech_lef
 read_lef [file join $root views lef oddrail_site.lef]
-foreach lef [lsort [glob [file join $root views lef hv_*.lef]]] {
-    read_lef $lef
+foreach lef [lsort [glob [file join $root views lef *.lef]]] {
+    if {[file tail $lef] ne "oddrail_site.lef"} {
+        read_lef $lef
+    }
 }
 read_verilog [file join $root block $design.v]
 link_design $design
@@ -39,8 +41,8 @@ if {$site_master eq {}} {
 }
 set row_height [um [$site_master getHeight]]
 
-set rows       4
-set row_sites  83
+set rows       6
+set row_sites  120
 set margin_x   [expr {6 * $pitch_x}]
 set margin_y   $row_height
 set core_w     [expr {$row_sites * [um [$site_master getWidth]]}]

@@ -2,14 +2,28 @@
 //  oddrail_block.v    Routed block of the oddrail hv row cells
 // ==============================================================================
 
-// A chain of hv_inv_x1.  The flow adds hv_tap and hv_fill1, so every row cell
-// of the library stands in the block.
+// A chain of hv_inv_x1 and a SABL AND driving a SABL XOR, whose input
+// complements come from hv_inv_x1.  The flow adds hv_tap and hv_fill1, so
+// every row cell of the library stands in the block.  The dual-rail pairs
+// are ordinary nets here.
 
-module oddrail_block (a, y);
+module oddrail_block (a, b, clk, y, q, q_n);
     input  a;
+    input  b;
+    input  clk;
     output y;
+    output q;
+    output q_n;
 
     wire [15:1] chain;
+    wire a_n, b_n, and_y, and_y_n;
+
+    hv_inv_x1 inv_a (.A(a), .Y(a_n));
+    hv_inv_x1 inv_b (.A(b), .Y(b_n));
+    sabl_and2_x1 g_and (.A(a), .A_N(a_n), .B(b), .B_N(b_n), .CLK(clk),
+        .Y(and_y), .Y_N(and_y_n));
+    sabl_xor2_x1 g_xor (.A(and_y), .A_N(and_y_n), .B(b), .B_N(b_n), .CLK(clk),
+        .Y(q), .Y_N(q_n));
 
     hv_inv_x1 inv_00 (.A(a), .Y(chain[1]));
     hv_inv_x1 inv_01 (.A(chain[1]), .Y(chain[2]));

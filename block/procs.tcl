@@ -113,7 +113,8 @@ proc tap_rows {block tap_master distance} {
 
 # Sourced in OpenROAD after pin_access or detailed_route.  access_report
 # prints one line a master, signal pin and orientation, and returns the
-# lines that hold fewer than least Via1 access points.
+# lines that hold fewer than least access points with a via up from the
+# pin's layer (Via1 from Metal1, Via2 from Metal2).
 
 # ------------------------------------------------------------------------------
 #  Orientation
@@ -149,15 +150,17 @@ proc access_inside {point boxes} {
 # ------------------------------------------------------------------------------
 
 proc access_report {block least} {
-    # Access points with a Via1 up from Metal1, by master and pin
+    # Access points with a via up from the pin's layer, by master, pin and layer
     set points {}
     foreach point [$block getAccessPoints] {
         set mpin [$point getMPin]
-        if {$mpin eq "NULL" || [[$point getLayer] getName] ne "Metal1"} continue
+        if {$mpin eq "NULL"} continue
         if {[llength [$point getVias]] == 0} continue
         set mterm [$mpin getMTerm]
-        dict lappend points "[[$mterm getMaster] getName] [$mterm getName]" [$point getPoint]
+        dict lappend points "[[$mterm getMaster] getName] [$mterm getName] [[$point getLayer] getName]" \
+            [$point getPoint]
     }
+    set vias {Metal1 Via1 Metal2 Via2 Metal3 Via3}
 
     # Orientations in which each master is placed
     set orients {}
@@ -178,13 +181,20 @@ proc access_report {block least} {
             if {[$mterm getSigType] ne "SIGNAL"} continue
             set pin [$mterm getName]
             set boxes {}
+            set layer {}
             foreach mpin [$mterm getMPins] {
                 foreach box [$mpin getGeometry] {
-                    if {[$box getTechLayer] ne "NULL" && [[$box getTechLayer] getName] eq "Metal1"} {
+                    if {[$box getTechLayer] eq "NULL"} continue
+                    set name_of_layer [[$box getTechLayer] getName]
+                    if {$layer eq {}} {
+                        set layer $name_of_layer
+                    }
+                    if {$name_of_layer eq $layer} {
                         lappend boxes [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
                     }
                 }
             }
+            set via [expr {[dict exists $vias $layer] ? [dict get $vias $layer] : "via"}]
             foreach orient [lsort $orient_list] {
                 set oriented {}
                 foreach box $boxes {
@@ -195,14 +205,14 @@ proc access_report {block least} {
                         [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
                 }
                 set found {}
-                if {[dict exists $points "$name $pin"]} {
-                    foreach point [dict get $points "$name $pin"] {
+                if {[dict exists $points "$name $pin $layer"]} {
+                    foreach point [dict get $points "$name $pin $layer"] {
                         if {[access_inside $point $oriented] && $point ni $found} {
                             lappend found $point
                         }
                     }
                 }
-                set line "$name $pin $orient: [llength $found] Via1 access points"
+                set line "$name $pin $orient: [llength $found] $via access points"
                 lappend lines $line
                 if {[llength $found] < $least} {
                     lappend short $line

@@ -32,11 +32,14 @@ od::rect metal1 $mx1 0 $mx2 $my2
 # Well tie to VDD, drawn as plain n+ diffusion: Magic writes nBuLay under any
 # NWell that holds an ntap1, and that buried layer meets the one the kit's
 # deck derives under the wide well of two flipped rows.
-set top [od::tpl p_top]
+# The tie stays one pSD width and spacing below the cell top, so a band of
+# pSD runs along the top edge.  The pSD that Magic grows around the PMOS of
+# a cell in the flipped row above reaches across the edge, and merges with
+# that band instead of leaving a sliver.
+set top [od::on_grid [expr {min([od::tpl p_top], $height - [od::rule pSD.a] - [od::rule pSD.d])}]]
 lassign [od::tap hvnsubdiff hvnsubdiffcont $x1 [expr {$top - $tie}] $x2 $top] \
     mx1 my1 mx2 my2
 od::rect metal1 $mx1 $my1 $mx2 $height
 
-# pSD is held off the well tie up to the cell top, where the row above takes over
 od::properties {CORE WELLTAP}
-od::psd_cut 0 [expr {$top - $tie - [od::rule pSD.d]}] $width $height
+od::psd_cut 0 [expr {$top - $tie - [od::rule pSD.d]}] $width [expr {$top + [od::rule pSD.d]}]

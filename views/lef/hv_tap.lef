@@ -28,7 +28,7 @@ MACRO hv_tap
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.690 4.110 1.230 4.880 ;
+        RECT 0.690 3.890 1.230 4.880 ;
         RECT 0.690 0.160 1.230 0.930 ;
   END
 END hv_tap

@@ -6,23 +6,23 @@ rect -1000 -1016 1192 1539
 << nwell >>
 rect 0 210 192 539
 << hvnsubdiff >>
-rect 62 470 130 477
-rect 62 416 69 470
-rect 123 416 130 470
-rect 62 409 130 416
+rect 62 448 130 455
+rect 62 394 69 448
+rect 123 394 130 448
+rect 62 387 130 394
 << hvptapdiff >>
 rect 62 88 130 95
 rect 62 34 69 88
 rect 123 34 130 88
 rect 62 27 130 34
 << hvnsubdiffcont >>
-rect 69 416 123 470
+rect 69 394 123 448
 << hvptapdiffcont >>
 rect 69 34 123 88
 << metal1 >>
 rect 0 488 192 520
-rect 69 470 123 488
-rect 69 411 123 416
+rect 69 448 123 488
+rect 69 389 123 394
 rect 69 88 123 93
 rect 69 16 123 34
 rect 0 -16 192 16
@@ -37,7 +37,7 @@ string LEFclass CORE WELLTAP
 string LEFsite oddrail_hv
 string LEFsymmetry X Y
 string od_generator od::views from cells/hv_tap.tcl
-string od_psd_cuts 0.000 3.910 1.920 5.040
+string od_psd_cuts 0.000 3.690 1.920 4.730
 string od_template hv12
 string od_width 1.92
 << end >>
