@@ -17,6 +17,7 @@ namespace eval od::route {
     variable rects {}
     variable neighbours {}
     variable pairs {}
+    variable locked {}
     # Negotiation: history added to a clashing element each round, and the
     # growth of the price of shared space
     variable history_step 0.1
@@ -39,6 +40,7 @@ proc od::route::init {columns rows width height} {
     foreach name {fixed hard occupancy history used terminals rects neighbours pairs} {
         set ::od::route::$name [dict create]
     }
+    set ::od::route::locked {}
     set ::od::route::fixed {}
 
     set cut [od::rule V1.a]
@@ -225,6 +227,21 @@ proc od::route::closed {net element} {
     return 0
 }
 
+# Whether a locked net other than NET has routed shapes near an element
+proc od::route::locked_near {net element} {
+    variable occupancy
+    variable locked
+    if {![dict exists $occupancy $element]} {
+        return 0
+    }
+    dict for {owner times} [dict get $occupancy $element] {
+        if {$owner ne $net && $times > 0 && $owner in $locked} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Number of other nets whose routed shapes lie near an element
 proc od::route::crowd {net element} {
     variable occupancy
@@ -370,7 +387,7 @@ proc od::route::price {net element base pressure} {
     variable occupancy
     variable used
     foreach part [parts $element] {
-        if {[closed $net $part]} {
+        if {[closed $net $part] || [locked_near $net $part]} {
             return -1
         }
     }
@@ -627,6 +644,62 @@ proc od::route::conflicts {} {
     return $found
 }
 
+# A wire one grid step long that NET can add to its own metal, on Metal2
+# or Metal3 where one is free, else Metal1; the wire is taken, drawn by
+# the caller, and returned
+proc od::route::stub {net} {
+    variable used
+    variable columns
+    variable rows
+    set nodes {}
+    foreach element [dict get $used $net] {
+        lassign $element kind layer i j
+        switch -- $kind {
+            node    { lappend nodes [list $i $j $layer] }
+            h       { lappend nodes [list $i $j $layer] [list [expr {$i + 1}] $j $layer] }
+            v       { lappend nodes [list $i $j $layer] [list $i [expr {$j + 1}] $layer] }
+        }
+    }
+    foreach wanted {m2 m3 m1} {
+        foreach node [lsort -unique $nodes] {
+            lassign $node i j layer
+            if {$layer ne $wanted} continue
+            foreach {kind ei ej} [list h $i $j h [expr {$i - 1}] $j v $i $j v $i [expr {$j - 1}]] {
+                if {$ei < 0 || $ej < 0 || $ei >= [llength $columns] || $ej >= [llength $rows]} continue
+                if {$kind eq "h" && $ei + 1 >= [llength $columns]} continue
+                if {$kind eq "v" && $ej + 1 >= [llength $rows]} continue
+                set element [list $kind $layer $ei $ej]
+                if {$element in [dict get $used $net]} continue
+                if {[price $net $element 1.0 -1] < 0} continue
+                take $net $element
+                return $element
+            }
+        }
+    }
+    return {}
+}
+
+# Route pairs of nets first, each as the mirror image of the other where
+# the grid allows, and keep them as they are from then on
+proc od::route::prelock {pairs} {
+    variable locked
+    foreach pair $pairs {
+        lassign $pair net mirror
+        if {[catch {connect $net $mirror -1}]} {
+            rip $net
+            connect $net {} -1
+            if {$mirror ne {}} {
+                rip $mirror
+                connect $mirror {} -1
+            }
+        }
+        lappend locked $net
+        if {$mirror ne {}} {
+            lappend locked $mirror
+        }
+    }
+}
+
 # Negotiated routing of every net with a terminal: nets that clash are
 # ripped up and routed again at a rising price for shared space, and a
 # pair whose mirror image clashes with itself is routed as two nets
@@ -645,6 +718,7 @@ proc od::route::all {order {rounds 60}} {
     set best {}
     for {set round 1} {$round <= $rounds} {incr round} {
         foreach net $pending {
+            if {$net in $od::route::locked} continue
             if {[dict exists $mirrors $net] && [dict exists $pairs [dict get $mirrors $net]]} continue
             set mirror [expr {[dict exists $pairs $net] ? [dict get $pairs $net] : {}}]
             rip $net

@@ -449,7 +449,9 @@ proc od::sabl_layout {cell diagram precharge} {
 
     od::sabl_route $cell
     od::route::draw
+    od::sabl_labels {SEN SEN_N}
     od::properties
+    od::sabl_balance $cell
     od::sabl_drc $cell
 }
 
@@ -745,11 +747,129 @@ proc od::sabl_route {cell} {
     foreach net [lsort [dict keys $terminals]] {
         if {$net ni $order} { lappend order $net }
     }
+    # The output and sense pairs go first, as mirror images, so their
+    # capacitances start out equal
+    set first {}
+    foreach {net mirror} {Y Y_N SEN SEN_N} {
+        if {[dict exists $od::route::pairs $net] && [dict get $od::route::pairs $net] eq $mirror} {
+            lappend first [list $net $mirror]
+            dict unset od::route::pairs $net
+        } else {
+            lappend first [list $net {}] [list $mirror {}]
+        }
+    }
+    if {[catch {od::route::prelock $first} result]} {
+        od::fail "$cell: $result"
+    }
     if {[catch {od::route::all $order} result]} {
         od::fail "$cell: $result"
     }
     if {[info exists ::env(OD_ROUTE_TRACE)]} {
         puts "od: $cell routed in $result rounds, mirrored pairs: $od::route::pairs"
+    }
+}
+
+# ------------------------------------------------------------------------------
+#  Rail balance
+# ------------------------------------------------------------------------------
+
+# Internal labels on the sense nodes, so that an extraction names them
+proc od::sabl_labels {nets} {
+    set magic {m1 metal1 m2 metal2 m3 metal3}
+    foreach net $nets {
+        foreach element [dict get $od::route::used $net] {
+            lassign $element kind layer
+            if {$kind ni {h v}} continue
+            lassign [od::route::rect $element] x1 y1 x2 y2
+            set x [od::on_grid [expr {($x1 + $x2) / 2.0}]]
+            set y [od::on_grid [expr {($y1 + $y2) / 2.0}]]
+            od::set_box $x $y $x $y
+            label $net c [dict get $magic $layer]
+            break
+        }
+    }
+    select clear
+}
+
+# Capacitance of each net of the cell in fF, summed over every capacitor
+# that Magic extracts on it, as the balance bench sums them
+proc od::sabl_caps {cell} {
+    global env
+    set base [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+    set folder [file join $base od_caps_[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    set here [pwd]
+    set caps [dict create]
+    try {
+        cd $folder
+        select top cell
+        extract all
+        ext2spice hierarchy off
+        ext2spice cthresh 0
+        ext2spice -o [file join $folder $cell.spice]
+        set handle [open [file join $folder $cell.spice]]
+        set text [read $handle]
+        close $handle
+        foreach line [split $text \n] {
+            if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second value]} continue
+            set farad [od::sabl_value $value]
+            foreach net [lsort -unique [list $first $second]] {
+                dict set caps $net [expr {([dict exists $caps $net] ? [dict get $caps $net] : 0.0) + $farad * 1e15}]
+            }
+        }
+    } finally {
+        cd $here
+        file delete -force $folder
+    }
+    return $caps
+}
+
+proc od::sabl_value {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp -nocase {^([-+0-9.eE]+)([fpnum]?)$} $text -> number unit]} {
+        if {[string is double -strict $number]} {
+            set factor [expr {$unit eq {} ? 1.0 : [dict get $scale [string tolower $unit]]}]
+            return [expr {$number * $factor}]
+        }
+    }
+    od::fail "capacitance $text of the extraction can't be read"
+}
+
+# Dummy wiring: wire is added to the lighter net of the output and sense
+# pairs until the extracted capacitances agree within the target
+proc od::sabl_balance {cell {target 1.0} {limit 60}} {
+    variable sabl
+    set pairs {{Y Y_N} {SEN SEN_N}}
+    set added [dict create]
+    for {set turn 0} {$turn < $limit} {incr turn} {
+        set caps [od::sabl_caps $cell]
+        set worst {}
+        foreach pair $pairs {
+            lassign $pair net mirror
+            foreach name $pair {
+                if {![dict exists $caps $name]} {
+                    od::fail "$cell: the extraction holds no capacitance on $name"
+                }
+            }
+            set mismatch [expr {100.0 * abs([dict get $caps $net] - [dict get $caps $mirror]) / [dict get $caps $net]}]
+            dict set sabl $cell balance $net $mismatch
+            if {$mismatch <= $target} continue
+            set lighter [expr {[dict get $caps $net] < [dict get $caps $mirror] ? $net : $mirror}]
+            set stub [od::route::stub $lighter]
+            if {$stub eq {}} {
+                od::fail "$cell: no room for dummy wire on $lighter, mismatch [format %.2f $mismatch] %"
+            }
+            dict incr added $lighter
+            lappend worst $pair
+        }
+        if {$worst eq {}} {
+            break
+        }
+        od::route::draw
+    }
+    if {[info exists ::env(OD_ROUTE_TRACE)]} {
+        puts "od: $cell balance [dict get $sabl $cell balance], dummy wires $added"
     }
 }
 
