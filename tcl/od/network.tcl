@@ -22,9 +22,10 @@ namespace eval od {
 proc od::network {cell args} {
     variable networks
     set net [dict create ports {} inputs {} outputs {} supplies {} \
-        function {} devices {} about {}]
+        function {} devices {} about {} pairs {}]
     foreach {option value} $args {
         switch -- $option {
+            -pairs    { dict set net pairs $value }
             -inputs   { dict set net inputs $value }
             -outputs  { dict set net outputs $value }
             -supplies { dict set net supplies $value }

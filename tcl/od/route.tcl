@@ -276,15 +276,14 @@ proc od::route::fix {net layer x1 y1 x2 y2} {
     }
 }
 
-# Close one layer between two x values, where the cell leaves it to the
-# block router
-proc od::route::forbid {layer x1 x2} {
+# Close one layer over a box, where the cell leaves it to the block router
+proc od::route::forbid {layer x1 x2 {y1 -1e9} {y2 1e9}} {
     variable rects
     variable hard
     dict for {element rect} $rects {
         if {[lindex $element 1] ne $layer} continue
         lassign $rect ex1 ey1 ex2 ey2
-        if {$ex2 > $x1 && $ex1 < $x2} {
+        if {$ex2 > $x1 && $ex1 < $x2 && $ey2 > $y1 && $ey1 < $y2} {
             dict lappend hard $element -block
         }
     }
@@ -391,6 +390,14 @@ proc od::route::price {net element base pressure} {
             return -1
         }
     }
+    # No via stands on another: the Metal2 between them would be too small
+    lassign $element kind layer i j
+    if {$layer eq "cut" && [dict exists $used $net] && [list y cut2 $i $j] in [dict get $used $net]} {
+        return -1
+    }
+    if {$layer eq "cut2" && [dict exists $used $net] && [list y cut $i $j] in [dict get $used $net]} {
+        return -1
+    }
     if {[lindex $element 1] in {cut cut2} && [dict exists $occupancy $element $net] && \
             [dict get $occupancy $element $net] > 0 && \
             !([dict exists $used $net] && $element in [dict get $used $net])} {
@@ -426,22 +433,26 @@ proc od::route::step_length {kind layer i j} {
 }
 
 # Steps from node {i j layer}: next node, element, cost
+# A search state is {i j layer via}, where via tells that the state was
+# reached through a via, so no second via stands on it
 proc od::route::moves {net mirror node pressure} {
     variable columns
     variable rows
-    lassign $node i j layer
+    lassign $node i j layer via
     set result {}
     set steps {}
     foreach {di dj kind ei ej} {1 0 h 0 0  -1 0 h -1 0  0 1 v 0 0  0 -1 v 0 -1} {
         set ni [expr {$i + $di}]
         set nj [expr {$j + $dj}]
         if {$ni < 0 || $nj < 0 || $ni >= [llength $columns] || $nj >= [llength $rows]} continue
-        lappend steps [list $ni $nj $layer] [list $kind $layer [expr {$i + $ei}] [expr {$j + $ej}]]
+        lappend steps [list $ni $nj $layer 0] [list $kind $layer [expr {$i + $ei}] [expr {$j + $ej}]]
     }
-    switch -- $layer {
-        m1 { lappend steps [list $i $j m2] [list y cut $i $j] }
-        m2 { lappend steps [list $i $j m1] [list y cut $i $j] [list $i $j m3] [list y cut2 $i $j] }
-        m3 { lappend steps [list $i $j m2] [list y cut2 $i $j] }
+    if {!$via} {
+        switch -- $layer {
+            m1 { lappend steps [list $i $j m2 1] [list y cut $i $j] }
+            m2 { lappend steps [list $i $j m1 1] [list y cut $i $j] [list $i $j m3 1] [list y cut2 $i $j] }
+            m3 { lappend steps [list $i $j m2 1] [list y cut2 $i $j] }
+        }
     }
     foreach {next element} $steps {
         lassign $element kind layer_of ei ej
@@ -515,6 +526,7 @@ proc od::route::search {net mirror sources goals pressure} {
         lappend targets [list [x $i] [y $j]]
     }
     foreach node $sources {
+        set node [list {*}[lrange $node 0 2] 0]
         dict set cost $node 0.0
         push heap [list [estimate $node $targets] $node]
     }
@@ -523,14 +535,14 @@ proc od::route::search {net mirror sources goals pressure} {
         lassign [pop heap] key node
         set here_cost [dict get $cost $node]
         if {$key > $here_cost + [estimate $node $targets] + 1e-9} continue
-        if {[dict exists $goal_set $node]} {
+        if {[dict exists $goal_set [lrange $node 0 2]]} {
             set elements {}
-            set path [list $node]
+            set path [list [lrange $node 0 2]]
             while {[dict exists $from $node]} {
                 lassign [dict get $from $node] previous taken
                 lappend elements $taken
                 set node $previous
-                lappend path $node
+                lappend path [lrange $node 0 2]
             }
             return [list $path $elements]
         }
@@ -907,26 +919,39 @@ proc od::route::areas {shapes} {
             if {[lsearch -index 6 $group 0] >= 0} continue
             set net [lindex $group 0 0]
             lassign [bounds $group] x1 y1 x2 y2
-            set grow [od::on_grid_up [expr {($minimum - $area) / min($x2 - $x1, $y2 - $y1)}]]
-            set options {}
-            if {$x2 - $x1 >= $y2 - $y1} {
-                lappend options [list [expr {$x1 - $grow}] $y1 $x1 $y2] [list $x2 $y1 [expr {$x2 + $grow}] $y2]
-            } else {
-                lappend options [list $x1 [expr {$y1 - $grow}] $x2 $y1] [list $x1 $y2 $x2 [expr {$y2 + $grow}]]
+            # Grow along x or y, at one end or half at each
+            set along_x [od::on_grid_up [expr {($minimum - $area) / ($y2 - $y1)}]]
+            set along_y [od::on_grid_up [expr {($minimum - $area) / ($x2 - $x1)}]]
+            set half_x [od::on_grid_up [expr {$along_x / 2.0}]]
+            set half_y [od::on_grid_up [expr {$along_y / 2.0}]]
+            set options [list \
+                [list [list [expr {$x1 - $along_x}] $y1 $x1 $y2]] \
+                [list [list $x2 $y1 [expr {$x2 + $along_x}] $y2]] \
+                [list [list $x1 [expr {$y1 - $along_y}] $x2 $y1]] \
+                [list [list $x1 $y2 $x2 [expr {$y2 + $along_y}]]] \
+                [list [list [expr {$x1 - $half_x}] $y1 $x1 $y2] [list $x2 $y1 [expr {$x2 + $half_x}] $y2]] \
+                [list [list $x1 [expr {$y1 - $half_y}] $x2 $y1] [list $x1 $y2 $x2 [expr {$y2 + $half_y}]]]]
+            if {$x2 - $x1 < $y2 - $y1} {
+                set options [concat [lrange $options 2 3] [lrange $options 0 1] [lrange $options 5 5] [lrange $options 4 4]]
             }
             set placed 0
-            foreach patch $options {
+            foreach option $options {
                 set clear 1
-                foreach shape $shapes {
-                    lassign $shape other other_layer
-                    if {$other_layer ne $layer || $other eq $net} continue
-                    if {[distance [lrange $shape 2 5] $patch] < $gap} {
-                        set clear 0
-                        break
+                foreach patch $option {
+                    foreach shape $shapes {
+                        lassign $shape other other_layer
+                        if {$other_layer ne $layer || $other eq $net} continue
+                        if {[distance [lrange $shape 2 5] $patch] < $gap} {
+                            set clear 0
+                            break
+                        }
                     }
+                    if {!$clear} break
                 }
                 if {$clear} {
-                    lappend patches [list $net $layer {*}$patch 1]
+                    foreach patch $option {
+                        lappend patches [list $net $layer {*}$patch 1]
+                    }
                     set placed 1
                     break
                 }

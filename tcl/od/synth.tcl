@@ -91,7 +91,11 @@ proc od::sabl_network {cell text tree diagram wn precharge} {
     }
     lappend pins CLK
     set function [od::expr_text $tree]
-    od::network $cell -inputs $pins -outputs {Y Y_N} -supplies {VDD VSS} \
+    set pairs [list {Y Y_N}]
+    foreach input [lsort $inputs] {
+        lappend pairs [list $input ${input}_N]
+    }
+    od::network $cell -inputs $pins -outputs {Y Y_N} -supplies {VDD VSS} -pairs $pairs \
         -function [list Y "CLK&$function" Y_N "CLK&!$function"] \
         -about "SABL gate of $text"
 
@@ -410,9 +414,11 @@ proc od::sabl_layout {cell diagram precharge} {
     }
     od::route::init $columns $rows $width $height
 
-    # Metal3 stays off the pin zone, where the block router reaches the pins
+    # Metal3 stays off the pin zone from one row below the pins up, where
+    # the block router reaches the pins
     set zone [expr {($spare + 1) * [od::tpl pitch_x]}]
-    od::route::forbid m3 [expr {$axis - $zone}] [expr {$axis + $zone}]
+    set below [od::route::y [expr {[lindex $top 0] - 1}]]
+    od::route::forbid m3 [expr {$axis - $zone}] [expr {$axis + $zone}] $below [od::tpl height]
 
     # Rails
     set rail_half [expr {[od::tpl rail] / 2.0}]

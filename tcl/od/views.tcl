@@ -389,12 +389,24 @@ proc od::views {cell} {
         od::write_spice $cell [file join $stage spice $cell.spice]
         od::write_verilog $cell [file join $stage verilog $cell.v]
         od::write_lef $cell [file join $stage lef $cell.lef]
+        set pairs [dict get [od::net $cell] pairs]
+        if {[llength $pairs] > 0} {
+            set lef_text [od::read_text [file join $stage lef $cell.lef]]
+            set problems [od::check_pairs $lef_text $pairs [od::tpl pitch_x]]
+            if {[llength $problems] > 0} {
+                od::fail "$cell: pin pairs off their tracks: [join $problems {; }]"
+            }
+            file mkdir [file join $stage lef fat]
+            od::write_fat_lef [file join $stage lef $cell.lef] [file join $stage lef fat $cell.lef] \
+                $pairs [od::tpl pitch_x]
+        }
         od::write_gds $cell $gds
 
         # Renaming into place
         set written {}
-        foreach kind $view_kinds {
+        foreach kind [concat $view_kinds lef/fat] {
             foreach file [lsort [glob -nocomplain -type f -directory [file join $stage $kind] *]] {
+                file mkdir [od::view_path $kind]
                 set target [od::view_path $kind [file tail $file]]
                 file rename -force $file $target
                 lappend written $target
