@@ -9,13 +9,15 @@ export PDK_ROOT PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS   := hv_inv_x1 hv_tap hv_fill1 sabl_and2_x1 sabl_xor2_x1
+EXTRA_CELLS := sabl_or2_x1 sabl_oa21_x1 sabl_xor3_x1 sabl_ao21_x1
 REBUILT := build/rebuilt/views
+EXTRA   := build/extra
 BLOCK   := build/block
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt
 TECH_LEF     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 JOBS    ?= $(shell nproc)
 
-.PHONY: setup cells views block test mutants signoff clean
+.PHONY: setup cells extra views block pictures test mutants signoff clean
 
 # ------------------------------------------------------------------------------
 #  Cells
@@ -29,6 +31,17 @@ cells: setup
 	rm -rf $(REBUILT)
 	OD_CELLS="$(CELLS)" OD_VIEWS=$(REBUILT) $(MAGIC) oddrail.tcl </dev/null
 	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
+
+# Further functions of the synthesis study, one Magic a cell; a cell that
+# can't be drawn is listed in build/extra/misses and the rest go on
+extra: setup
+	rm -rf $(EXTRA)
+	mkdir -p $(EXTRA)/logs
+	printf '%s\n' $(EXTRA_CELLS) | xargs -P $(JOBS) -I{} sh -c \
+		'OD_CELLS={} OD_VIEWS=$(EXTRA)/views OD_BUILD=$(EXTRA) $(MAGIC) oddrail.tcl </dev/null \
+		> $(EXTRA)/logs/{}.log 2>&1 || echo {} >> $(EXTRA)/misses'
+	@grep -h 'od: synth' $(EXTRA)/logs/*.log
+	@if [ -s $(EXTRA)/misses ]; then echo "make extra: not drawn: $$(cat $(EXTRA)/misses)"; fi
 
 # Renew the committed views from a fresh drawing
 views: cells
@@ -54,10 +67,23 @@ block: cells
 		$(foreach cell,$(CELLS),--gds build/gds/$(cell).gds)
 
 # ------------------------------------------------------------------------------
+#  Pictures
+# ------------------------------------------------------------------------------
+
+LAYER_PROPS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# Cell pictures with the kit's layer colours and a scale bar
+pictures: cells
+	$(PYTHON_EXE) scripts/pictures.py --lyp $(LAYER_PROPS) --out build/pictures \
+		$(foreach cell,$(CELLS),build/gds/$(cell).gds)
+
+# ------------------------------------------------------------------------------
 #  Tests and sign-off
 # ------------------------------------------------------------------------------
 
 test: setup
+	python3 -m unittest discover -s tests -p 'balance_test.py'
+	$(MAGIC) bench/balance/wire_check.tcl </dev/null
 	$(MAGIC) tests/all.tcl </dev/null
 
 # Each mutant of tests/mutants is planted in a copy, where make test must fail

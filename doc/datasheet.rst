@@ -125,14 +125,100 @@ the kit's deck derives under the wide well of two flipped rows (NBL.a and
 NBL.b). ``tests/layout.test`` reads the GDS of every cell back and finds no
 nBuLay. The cell takes the fewest sites whose NWell encloses a contacted tie
 by NW.e1 (0.62 um) on both sides inside the cell itself, four sites with a
-tie 0.68 um wide. The pSD hint is cut across the whole cell from pSD.d below
-the well tie to the top edge.
+tie 0.68 um wide. The well tie ends one pSD.a and one pSD.d below the top
+edge, and the pSD hint is cut across the whole cell from pSD.d below the tie
+to pSD.d above it. A band of pSD therefore runs along the top edge, where the
+pSD that Magic grows past the top of a PMOS cell in the flipped row above
+merges with it (design review, case 4.3).
 
 3.3 hv_fill1
 ------------
 
 hv_fill1 is one site wide and holds the rails, the NWell and the mask hints
 and no device. Its LEF class is CORE SPACER, and hv_tap's is CORE WELLTAP.
+
+3.4 SABL gates
+--------------
+
+sabl_and2_x1 and sabl_xor2_x1 are sense-amplifier based logic gates that
+``od::synth sabl`` draws from their function alone (Tiri and Verbauwhede, A
+logic level design methodology for a secure DPA resistant ASIC or FPGA
+implementation, Section 3). While CLK is low, two PMOS precharge both sense
+nodes SEN and SEN_N to VDD and the output inverters hold Y and Y_N low. When
+CLK rises, the footer pulls the root of the differential pull-down network
+(DPDN) to VSS, the DPDN connects the root to exactly one of its two top nodes,
+and the cross-coupled sense amplifier pulls the sense node above that top node
+to VSS, so one output rises. Y is high when the function is 1. The inputs are
+precharged pairs (low while CLK is low, one of each pair rising once in
+evaluation), which the sign-off configuration states as ``legal`` and
+``precharge = "!CLK"``.
+
+The DPDN is a quasi-reduced ordered decision diagram of the function. Every
+diagram node is a circuit node and every edge one sg13_hv_nmos gated by X or
+X_N, so every path from the root to a top node holds one device a level and
+every node is connected to a top node in every evaluation. The always-on
+bridge NMOS between the top nodes then discharges every internal node once
+in each evaluation. With ``-precharge dual`` every internal node and the root
+take a PMOS on CLK that sets them to VDD in each precharge, which removes the
+charge that the previous inputs leave on them. sabl_xor2_x1 is drawn with it
+and sabl_and2_x1 without. The input order is the one with the fewest devices
+(A before B for both gates), and ``tests/odd.test`` checks the diagrams, the
+device counts and the switch-level evaluation against hand values.
+
+The following table gives the devices. Widths are ratios of the DPDN width
+``-wn`` (1.0 um for both gates), lengths are the kit minima of the hv devices
+(Gat.a3 0.45 um for NMOS, Gat.a4 0.40 um for PMOS).
+
+========================  ======  ======  ===========  =============  =============
+Group                     Type    Ratio   W (um)       sabl_and2_x1   sabl_xor2_x1
+========================  ======  ======  ===========  =============  =============
+DPDN                      NMOS    1.0     1.0          6              6
+Sense pair                NMOS    1.0     1.0          2              2
+Sense pair                PMOS    1.0     1.0          2              2
+Precharge of SEN, SEN_N   PMOS    1.0     1.0          2              2
+Bridge                    NMOS    0.5     0.5          1              1
+Footer, one a side        NMOS    1.0     1.0          2              2
+Output inverters          NMOS    1.0     1.0          2              2
+Output inverters          PMOS    2.0     2.0          2              2
+Internal precharge        PMOS    0.5     0.5          0              4
+Total                                                  19             23
+========================  ======  ======  ===========  =============  =============
+
+The layout places the NMOS devices in the lower band and the PMOS devices in
+the upper band, the true half to the left of the centre line and the false
+half, drawn with flipped devices, to the right. From the centre line out each
+half holds the sense pair, the output inverter, the DPDN devices from the top
+level down to the root edges, ordered so that neighbours share a node where
+they can, and the footer. The bridge sits on the centre line with its gate
+taken up in poly to a contact under the VDD rail. A grid router with negotiated
+congestion connects the nets on Metal1, Metal2 and Metal3, with Y, Y_N, SEN
+and SEN_N routed first as mirror images, and then adds dummy wire to the
+lighter net of each of these two pairs until Magic's extraction of the cell
+gives capacitances within 1 percent. The DPDN of the XOR has nets that cross
+the centre line, so the two halves are mirror images only in part (design
+review, case 4.5). Metal3 stays off the pin zone from one row below the pins
+up.
+
+The following table gives the pins. Every pin is a Metal2 strip 0.20 um wide
+from y 3.98 to 4.77 um, centred on a Metal2 track, and each pair takes two
+adjacent tracks at the same height. Both gates are 51 sites wide, with the
+same pin positions.
+
+=====  =========  =============  =====  =========  =============
+Pin    Direction  Track x (um)   Pin    Direction  Track x (um)
+=====  =========  =============  =====  =========  =============
+A      input      11.04          A_N    input      11.52
+Y      output     12.00          Y_N    output     12.48
+B      input      12.96          B_N    input      13.44
+CLK    input      13.92          VDD    inout      top rail
+VSS    inout      bottom rail
+=====  =========  =============  =====  =========  =============
+
+``views/lef/fat/`` holds the fat LEF of each gate, in which every pair is one
+pin named after its true pin, whose Metal2 rectangle covers both pins of the
+pair, and the other layers of the pair's ports are obstructions.
+
+RESULTS_TABLE
 
 4. Views
 ========
@@ -150,9 +236,13 @@ File                              Committed    Contents
 ``views/spice/CELL.spice``        yes          schematic from the transistor
                                                network, device terminals in the
                                                order drain, gate, source, bulk
-``views/lef/CELL.lef``            yes          abstract from Magic ``lef write``;
-                                               pins on Metal1 only, antenna areas
-                                               with their layer
+``views/lef/CELL.lef``            yes          abstract from Magic ``lef write
+                                               -pinonly``; pins on Metal1 or
+                                               Metal2, obstructions on Metal1 to
+                                               Metal3, antenna areas with their
+                                               layer
+``views/lef/fat/CELL.lef``        yes          fat LEF of a dual-rail cell, each
+                                               pin pair one pin
 ``views/lef/oddrail_site.lef``    yes          the ``oddrail_hv`` site
 ``views/verilog/CELL.v``          yes          functional model
 ``build/gds/CELL.gds``            no           GDS with the mask hints, the file
@@ -163,7 +253,9 @@ File                              Committed    Contents
 ============================
 
 ``make block`` places and routes ``block/oddrail_block.v``, a chain of 16
-hv_inv_x1, in OpenROAD 26Q2. The script reads the kit's technology LEF and the
+hv_inv_x1 beside a sabl_and2_x1 that drives the A pair of a sabl_xor2_x1, with
+two hv_inv_x1 that make the complements of the single-rail inputs, in OpenROAD
+26Q2. The dual-rail pairs are ordinary nets in this block. The script reads the kit's technology LEF and the
 committed LEF views, builds rows on ``oddrail_hv``, makes the routing tracks
 from each layer's own PITCH and OFFSET in the technology LEF (the other
 direction takes the pitch of the nearest layer that runs that way, so Via1
@@ -218,8 +310,9 @@ Router violations                      0
 6. Cells to come
 ================
 
-The SABL gates, dr_dff_x1, rpfl_xnor2_x1, trng_meta_x1, the static peers and
-the demonstrator block are not drawn yet. The second and third reviews of the
+dr_dff_x1, rpfl_xnor2_x1, trng_meta_x1, the static peers and the
+demonstrator block are not drawn yet, and the SABL gates are not characterised
+yet. The second and third reviews of the
 plan set the following requirements on them, which stand in
 ``signoff/pending`` until they are met.
 

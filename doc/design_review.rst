@@ -225,14 +225,13 @@ those that the review reports. The following table gives its five cases.
        ports. The static nets of the encoders and ties are single-rail nets on
        VDD.
      - ``pins-1.1`` checks that every signal pin of the drawn cells is centred
-       on its Metal2 track within 1 nm. It will be extended to check that each
-       pin pair of a dual-rail cell lies on two adjacent tracks with equal
-       shapes once such a cell is drawn. The routed pair mismatch and the
-       tests of the split script (a flipped cell, a side change at a via) need
-       the demonstrator, because the chain block has no pair, no fat wire and
-       no split script. Not built yet: ``plan:cell:sabl_and2_x1``,
-       ``plan:cell:sabl_xor2_x1``, ``plan:spec:routed_pair_mismatch``,
-       ``plan:block:demonstrator``.
+       on its Metal2 track within 1 nm. ``od::views`` refuses a dual-rail cell
+       whose pin pairs are not on two adjacent Metal2 tracks with equal
+       shapes, and ``synth-2.x`` checks the pairs of both SABL gates and of
+       their fat LEF. The routed pair mismatch and the tests of the split
+       script (a flipped cell, a side change at a via) need the demonstrator,
+       because the block has no fat wire and no split script yet. Not built
+       yet: ``plan:spec:routed_pair_mismatch``, ``plan:block:demonstrator``.
    * - 3.2
      - A chain of 200 hv devices took 76.3 s for 8053 time points at a 5 ps
        step, which is 47 us for each device and time point. At that rate 200
@@ -290,3 +289,85 @@ those that the review reports. The following table gives its five cases.
      - Lane spread figure in CI, and a block with one pair routed as two
        ordinary nets, which must raise it. Not built yet:
        ``plan:block:demonstrator``, ``plan:spec:secure_lane_spread``.
+
+4. SABL synthesis
+=================
+
+The cases below were found while ``od::synth sabl`` was built and the two
+SABL gates were taken through ``signoff run``. Each was seen in a run of this
+project, and the runs named in the last column show it fixed or still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 4.1
+     - ``od::device`` mirrored the drain and source rectangles of a flipped
+       device and then swapped their names as well, so every flipped device
+       reported its drain where its source was. hv_inv_x1 flips no device,
+       which hid it. The router connected the nets of the right half of a
+       SABL gate to the wrong terminals.
+     - high
+     - The swap is removed. A flipped device has its drain on the right, as
+       the comment of ``od::device`` says.
+     - ``signoff run --only lvs`` on sabl_and2_x1 and sabl_xor2_x1, whose
+       right halves are made of flipped devices (19 and 23 devices match).
+   * - 4.2
+     - Via1 and Via2 painted at the size of the cut (0.19 um) gave no cut in
+       the GDS, because the kit's cifout writes Via1 by ``squares-grid 5 190
+       220`` and needs a border of 0.005 um. Magic's own extraction of the
+       ``.mag`` still connected the layers, so only the extraction of the GDS
+       showed every gate pad and every stacked wire open.
+     - high
+     - A cut is painted grown by Mn.c on every side.
+     - ``signoff run --only lvs`` on both gates, which extracts the GDS.
+   * - 4.3
+     - Magic grows the pSD of an hv PMOS about 0.13 um past the top of the
+       cell. Under hv_tap of the flipped row above, whose pSD was cut up to
+       its top edge, this left slivers of pSD (pSD.a, pSD.b). The abutment
+       check met it only once five cells were in its sample.
+     - high
+     - hv_tap keeps its well tie one pSD.a and one pSD.d below its top edge,
+       so a band of pSD runs along the edge and the grown pSD merges with it.
+     - ``signoff run --only abutment,routed``.
+   * - 4.4
+     - With every device drawn by itself, a SABL gate has 14 to 17 nets whose
+       NMOS terminals take a via in one of two rows only. The router found no
+       route on Metal1 and Metal2 for either gate in 60 rounds of
+       negotiation.
+     - medium
+     - Routing uses Metal3 as well, kept off the pin zone from one row below
+       the pins up, where the block router reaches the pins from Metal3. The
+       LEF carries Via2 and Metal3 obstructions. The plan's Metal1 and Metal2
+       routing is not met; sharing diffusion between series devices would
+       free tracks and is not tried yet.
+     - ``signoff run --only lef,routed`` (the block routes to every pin);
+       ``make cells`` prints the seconds of each gate.
+   * - 4.5
+     - A shape that crosses the centre line is its own mirror image, so a net
+       whose mirror is another net can't cross it. The decision-diagram DPDN
+       of an XOR has such nets (the edges from the nodes of one half to the
+       top node of the other), and the cross-coupled sense pair has two.
+       The halves of sabl_xor2_x1 can't be exact mirror images.
+     - medium
+     - Y and Y_N and the sense nodes are routed first, as mirror images where
+       the grid allows, and dummy wire is added to the lighter net until the
+       extracted capacitances agree within 1 percent.
+     - ``synth-1.x`` counts the shapes that differ between the halves and is
+       a listed miss; the balance rows of both gates pass.
+   * - 4.6
+     - A Via2 on a Via1 leaves a piece of Metal2 of 0.058 um2 against M2.d
+       (0.144 um2), and the growth that mends it found no room in three of
+       six functions tried.
+     - medium
+     - The router stacks no vias, and a small piece grows by at least the
+       layer's width at either end. sabl_ao21_x1 (A&B|C) still stops with a
+       piece of SEN that has no room.
+     - ``make extra`` lists it in ``build/extra/misses``; pending rows
+       ``synth_extra:*:sabl_ao21_x1``.
+

@@ -46,8 +46,21 @@ test rebuild-1.1 {two drawings 2 s apart give the same views} -body {
     differing [file join $first views] [file join $second views]
 } -result {}
 
-test rebuild-1.2 {a drawing gives the committed views} -body {
-    differing [file join $od_test::root views] [file join $first views]
+# The SABL gates are redrawn by the rebuilt check of signoff run, so this
+# test compares the views of the three cells drawn here only
+proc differing_drawn {committed drawn} {
+    set result {}
+    foreach name [view_files $drawn] {
+        set file [file join $committed $name]
+        if {![file exists $file] || [od_test::read_file $file] ne [od_test::read_file [file join $drawn $name]]} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+test rebuild-1.2 {a drawing gives the committed views of its cells} -body {
+    differing_drawn [file join $od_test::root views] [file join $first views]
 } -result {}
 
 test rebuild-1.3 {no timestamp other than 0 stands in a .mag} -body {

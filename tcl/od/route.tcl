@@ -199,19 +199,29 @@ proc od::route::index {} {
         }
     }
 
-    # Shapes keep half a gap from the cell sides, and Metal2 from the
-    # rows of the cells above and below
+    # Shapes keep half a gap from the cell sides.  Metal2 and Metal3 keep a
+    # whole gap and a via pad from the top and bottom edges, where the block
+    # drops its supply vias onto the rails.
     dict for {layer elements} $all {
         if {$layer in {cut cut2}} continue
         set side [expr {[size ${layer}_gap] / 2.0}]
+        set edge [rail_keep $layer]
         foreach element $elements {
             lassign [dict get $rects $element] x1 y1 x2 y2
             if {$x1 < $side - 1e-6 || $x2 > $width - $side + 1e-6 || \
-                    ($layer ne "m1" && ($y1 < $side - 1e-6 || $y2 > $height - $side + 1e-6))} {
+                    ($layer ne "m1" && ($y1 < $edge - 1e-6 || $y2 > $height - $edge + 1e-6))} {
                 dict lappend hard $element -edge
             }
         }
     }
+}
+
+# Distance that a layer keeps from the rail lines
+proc od::route::rail_keep {layer} {
+    if {$layer eq "m1"} {
+        return 0.0
+    }
+    return [expr {[size ${layer}_gap] + [size end]}]
 }
 
 # Nets other than NET whose fixed shapes close an element
@@ -830,6 +840,7 @@ proc od::route::draw {} {
     set shapes [shapes]
     set shapes [concat $shapes [notches $shapes]]
     set shapes [concat $shapes [areas $shapes]]
+    set shapes [concat $shapes [notches $shapes]]
     foreach shape $shapes {
         lassign $shape net layer x1 y1 x2 y2 drawn
         if {$drawn} {
@@ -919,11 +930,13 @@ proc od::route::areas {shapes} {
             if {[lsearch -index 6 $group 0] >= 0} continue
             set net [lindex $group 0 0]
             lassign [bounds $group] x1 y1 x2 y2
-            # Grow along x or y, at one end or half at each
-            set along_x [od::on_grid_up [expr {($minimum - $area) / ($y2 - $y1)}]]
-            set along_y [od::on_grid_up [expr {($minimum - $area) / ($x2 - $x1)}]]
-            set half_x [od::on_grid_up [expr {$along_x / 2.0}]]
-            set half_y [od::on_grid_up [expr {$along_y / 2.0}]]
+            # Grow along x or y, at one end or half at each, by no less than
+            # the layer's width, so no sliver is left
+            set width [od::rule [string toupper [string index $layer 0]][string index $layer 1].a]
+            set along_x [od::on_grid_up [expr {max($width, ($minimum - $area) / ($y2 - $y1))}]]
+            set along_y [od::on_grid_up [expr {max($width, ($minimum - $area) / ($x2 - $x1))}]]
+            set half_x [od::on_grid_up [expr {max($width, $along_x / 2.0)}]]
+            set half_y [od::on_grid_up [expr {max($width, $along_y / 2.0)}]]
             set options [list \
                 [list [list [expr {$x1 - $along_x}] $y1 $x1 $y2]] \
                 [list [list $x2 $y1 [expr {$x2 + $along_x}] $y2]] \

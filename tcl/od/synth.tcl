@@ -343,7 +343,15 @@ proc od::sabl_layout {cell diagram precharge} {
     foreach input [lsort [dict get $diagram order]] {
         lappend pairs [list $input ${input}_N]
     }
-    set last_row [expr {[llength [od::sabl_rows]] - 2}]
+    # Top pin row: the highest one whose pin clears the rail by the keep
+    # of Metal2, as any Metal2 of the router does
+    set rows_of_cell [od::sabl_rows]
+    set keep [expr {[od::rule M2.b] + [od::rule V1.a] / 2.0 + [od::rule V1.c1]}]
+    set end [expr {[od::rule V1.a] / 2.0 + [od::rule V1.c1]}]
+    set last_row [expr {[llength $rows_of_cell] - 2}]
+    while {[lindex $rows_of_cell $last_row] + $end > [od::tpl height] - $keep + 1e-6} {
+        incr last_row -1
+    }
     set top [list [expr {$last_row - 1}] $last_row]
     set spots {{-0.5 0.5} {-2.5 -1.5} {1.5 2.5} {-4.5 -3.5}}
     set pin_items {}
@@ -848,31 +856,40 @@ proc od::sabl_balance {cell {target 1.0} {limit 60}} {
     variable sabl
     set pairs {{Y Y_N} {SEN SEN_N}}
     set added [dict create]
-    for {set turn 0} {$turn < $limit} {incr turn} {
+    set balanced 0
+    for {set turn 0} {$turn <= $limit} {incr turn} {
         set caps [od::sabl_caps $cell]
         set worst {}
         foreach pair $pairs {
             lassign $pair net mirror
             foreach name $pair {
-                if {![dict exists $caps $name]} {
+                if {![dict exists $caps $name] || [dict get $caps $name] <= 0.0} {
                     od::fail "$cell: the extraction holds no capacitance on $name"
                 }
             }
             set mismatch [expr {100.0 * abs([dict get $caps $net] - [dict get $caps $mirror]) / [dict get $caps $net]}]
             dict set sabl $cell balance $net $mismatch
             if {$mismatch <= $target} continue
+            lappend worst $pair
+            if {$turn == $limit} continue
             set lighter [expr {[dict get $caps $net] < [dict get $caps $mirror] ? $net : $mirror}]
             set stub [od::route::stub $lighter]
             if {$stub eq {}} {
                 od::fail "$cell: no room for dummy wire on $lighter, mismatch [format %.2f $mismatch] %"
             }
             dict incr added $lighter
-            lappend worst $pair
         }
         if {$worst eq {}} {
+            set balanced 1
             break
         }
-        od::route::draw
+        if {$turn < $limit} {
+            od::route::draw
+        }
+    }
+    if {!$balanced} {
+        od::fail "$cell: after $limit dummy wires the pairs\
+            [join [lmap pair $worst {join $pair /}] {, }] still differ by more than $target %"
     }
     if {[info exists ::env(OD_ROUTE_TRACE)]} {
         puts "od: $cell balance [dict get $sabl $cell balance], dummy wires $added"

@@ -11,11 +11,12 @@ layout, from which Magic writes the GDS and the LEF abstract. The cells are
 meant for a secure controller beside a sensitive analog front end, so each
 dual-rail cell must draw the same supply charge in every cycle.
 
-The cells drawn so far are hv_inv_x1, hv_tap and hv_fill1, and `make block`
-places and routes them in OpenROAD as a chain of 16 inverters with taps and
-fill. The SABL gates, the RPFL XNOR, the dual-rail flip-flop, the random-bit
-cell and the demonstrator block are listed in `signoff/pending` until they are
-built. The datasheet is `doc/datasheet.rst` and the design review
+The cells drawn so far are hv_inv_x1, hv_tap, hv_fill1 and the SABL gates
+sabl_and2_x1 and sabl_xor2_x1, which `od::synth sabl` draws from their Boolean
+function alone. `make block` places and routes them in OpenROAD, with a chain
+of 16 inverters, taps and fill. The RPFL XNOR, the dual-rail flip-flop, the
+random-bit cell and the demonstrator block are listed in `signoff/pending`
+until they are built. The datasheet is `doc/datasheet.rst` and the design review
 `doc/design_review.rst`.
 
 ## 1. Getting started
@@ -29,7 +30,7 @@ the tests.
 | Command | What it does |
 |---|---|
 | `make cells` | draws every cell of the library from its recipe: GDS in `build/gds/`, views in `build/rebuilt/views/` |
-| `make test` | runs the tcltest suites inside Magic; the closing line reads `N passed, N failed` |
+| `make test` | runs the balance bench tests and the Metal1 wire check, then the tcltest suites inside Magic; the closing line reads `N passed, N failed` |
 
 The other targets are listed in the following table.
 
@@ -38,6 +39,8 @@ The other targets are listed in the following table.
 | `make views` | copies freshly drawn views over the committed ones in `views/` |
 | `make block` | draws the cells, then places and routes `block/oddrail_block.v` in OpenROAD and merges the routed DEF with the cell GDS into `build/block/6_final.gds` |
 | `make mutants` | plants each deliberate test bug of `tests/mutants/` in a copy of the tree, where `make test` must fail |
+| `make extra` | draws the further functions of the synthesis study (`EXTRA_CELLS`) into `build/extra/`, one Magic a cell, and lists any that can't be drawn in `build/extra/misses`; `signoff/synth_extra.toml` judges them |
+| `make pictures` | renders every cell's GDS to `build/pictures/CELL.png` with the kit's layer colours and a scale bar |
 | `make signoff` | builds the block and runs the sign-off |
 
 `PYTHON_EXE` names a Python with the `klayout` module (default
@@ -76,6 +79,13 @@ Magic keeps the ThickGateOx and pSD mask hints only in the session that set
 them, so a cell loaded from its `.mag` and written by a plain `gds write` lacks
 them. `od::load_cell` sets them again.
 
+A SABL gate is drawn from its function alone, for example
+`od::synth sabl -fn {A^B} -name sabl_xor2_x1 -precharge dual`. The expression
+takes `&`, `|`, `^`, `!` and parentheses over single-letter inputs, with
+Verilog's precedence, and at most three inputs; `-order` sets the input order
+of the decision diagram and `-wn` the DPDN width in um. The call prints the
+seconds it took, most of them in the router.
+
 ## 4. Layout
 
 The following table lists the top-level folders.
@@ -83,12 +93,14 @@ The following table lists the top-level folders.
 | Path | Contents |
 |---|---|
 | `oddrail.tcl` | loads the `od` package into Magic and, with `OD_CELLS` set, draws cells in batch |
-| `tcl/od/` | the package: rules, template, networks, drawing and views |
+| `tcl/od/` | the package: rules, template, networks, expression parser, decision diagrams, SABL synthesis, grid router, drawing and views |
 | `cells/` | one recipe a cell |
 | `block/` | routed block: netlist, OpenROAD script and power script, KLayout merge |
 | `views/` | committed views written by `od::views`: `.mag`, SPICE, LEF and Verilog |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | tcltest suites, `cases/` for inputs made here, `mutants/` for deliberate test bugs that the suites must catch, `misses` for failing cases that stay in |
+| `tests/` | tcltest suites, `cases/` for inputs made here, `faults/` for the specification's fault patches, `mutants/` for deliberate test bugs that the suites must catch, `misses` for failing cases that stay in |
+| `bench/balance/` | rail-balance bench of the SABL gates and the hand check of one Metal1 wire |
 | `bench/review/` | schematic decks of the second plan review |
+| `scripts/` | set-up and the picture renderer |
 | `doc/` | datasheet and design review |
 | `.ci/run` | the CI job |
