@@ -71,18 +71,21 @@ slow    ``mos_ss``      3.0 V   125 C
 ========
 
 The following table lists the cells drawn so far. Area and wiring capacitance
-are the figures of ``signoff run signoff/oddrail.toml`` (signoff 1.6c) in the
-``.ci/run`` of 2026-12-19 on a clean clone, which passed drc, lvs, pex, lef,
-abutment, original, logic, lock, rebuilt and routed for all three cells.
+are the figures of ``signoff run signoff/oddrail.toml`` (signoff 1.6c) on the
+views and GDS of commit e68a42c of 2026-12-20, which passed drc, lvs, pex, lef,
+abutment, original, logic, lock, rebuilt, routed and faults for all five
+cells.
 
 ============  ============  ==========  ============  ===========================
 Cell          Size (um)     Area (um2)  Wiring (fF)   Devices
 ============  ============  ==========  ============  ===========================
 hv_inv_x1     1.92 x 5.04   9.677       1.528         MN W 1.0 L 0.45, MP W 2.0
                                                       L 0.40
-hv_tap        1.92 x 5.04   9.677       0.176         ptap1 and n+ well tie,
+hv_tap        1.92 x 5.04   9.677       0.189         ptap1 and n+ well tie,
                                                       0.68 x 0.68 each
 hv_fill1      0.48 x 5.04   2.419       0.133         none
+sabl_and2_x1  24.48 x 5.04  123.38      36.39         19, Section 3.4
+sabl_xor2_x1  24.48 x 5.04  123.38      37.69         23, Section 3.4
 ============  ============  ==========  ============  ===========================
 
 The kit's sg13g2_inv_1, a 1.2 V cell on a 3.78 um row, is 1.44 x 3.78 um
@@ -218,7 +221,58 @@ VSS    inout      bottom rail
 pin named after its true pin, whose Metal2 rectangle covers both pins of the
 pair, and the other layers of the pair's ports are obstructions.
 
-RESULTS_TABLE
+The following table gives the figures of both gates. Sizes, areas and
+wiring capacitance come from ``signoff run signoff/oddrail.toml`` (signoff
+1.6c) on the views and GDS of commit e68a42c, drawn by ``make views`` on
+2026-12-20, and the capacitances of the pairs from its balance benches, which
+sum every extracted capacitor on a net (``bench/balance/balance.py``). The
+mismatch is \|C(P) - C(Q)\| / C(P) with P the true net, limited to 5 percent.
+The synthesis times are those that ``make cells`` printed in the same
+drawing, one Magic process on this machine.
+
+=============================  ================  ================
+Item                           sabl_and2_x1      sabl_xor2_x1
+=============================  ================  ================
+Size (um)                      24.48 x 5.04      24.48 x 5.04
+Area (um2)                     123.38            123.38
+Devices                        19                23
+Wiring capacitance (fF)        36.39             37.69
+C(Y), C(Y_N) (fF)              3.217, 3.205      2.713, 2.701
+Output pair mismatch           0.359 %           0.436 %
+C(SEN), C(SEN_N) (fF)          6.106, 6.157      5.488, 5.522
+Sense pair mismatch            0.843 %           0.624 %
+Synthesis time                 69.1 s            75.8 s
+Kit cell, size (um)            sg13g2_and2_1,    sg13g2_xor2_1,
+                               2.40 x 3.78       3.84 x 3.78
+Area against the kit cell      13.6 times        8.5 times
+=============================  ================  ================
+
+The kit's cells are 1.2 V single-rail cells on a 3.78 um row, so the ratio
+holds the cost of the hv devices, of both rails and of the precharge. Their
+delay and energy are not compared yet, because the SABL gates are not
+characterised.
+
+The balance figure was checked once against a hand calculation.
+``bench/balance/wire_check.tcl`` draws one Metal1 wire of 10 x 0.5 um and one
+of 5 x 1 um alone over field, extracts them with Magic as ``signoff extract``
+does, and compares the capacitance to substrate with area times the tech
+file's ``defaultareacap`` for Metal1 (35.015 aF/um2) plus perimeter times its
+``defaultperimeter`` (39.585 aF/um). Both wires gave the hand figure to the
+fourth digit (1.00636 fF and 0.65009 fF), and the check stops outside a ratio
+of 0.9 to 1.1. ``make test`` runs it.
+
+The fault ``xor_rail_jog`` of ``tests/faults/`` adds one Metal1 detour to Y
+of sabl_xor2_x1 after the dummy wiring. In the faults check of the same run it
+added 1.90 um of Metal1, C(Y) rose to 3.120 fF against 2.701 fF on Y_N, and
+the output pair mismatch rose from 0.436 % to 13.42 %, which fails the
+balance row as it must.
+
+Four further functions are drawn by ``make extra`` and judged by
+``signoff/synth_extra.toml`` (drc, lvs and logic at typ and slow) in CI. In
+the drawing of the same day, sabl_or2_x1 (A|B) took 80.7 s, sabl_ao21_x1
+(A&B|C) 117.9 s and sabl_xor3_x1 (A^B^C) 144.8 s, and all three pass.
+sabl_oa21_x1 ((A|B)&C) is not drawn, because the router still had 9 nets in
+conflict after its last resort. It stands as a miss in ``signoff/pending``.
 
 4. Views
 ========
@@ -292,20 +346,26 @@ macro) must keep each row end at least TGO.e (0.86 um) from any other
 ThickGateOx or join it along an edge, which nothing checks before the deck.
 
 The following table gives the figures of the block from the ``make block`` of
-the same CI run.
+commit e68a42c on 2026-12-20.
 
 =====================================  ========================================
 Item                                   Value
 =====================================  ========================================
-Die                                    45.60 x 30.24 um
-Core                                   39.84 x 20.16 um, 4 rows of 83 sites
-Instances                              16 hv_inv_x1, 14 hv_tap, 212 hv_fill1
-Utilisation                            19.3 % inverters, 36.1 % with the taps
+Die                                    63.36 x 40.32 um
+Core                                   57.60 x 30.24 um, 6 rows of 120 sites
+Instances                              18 hv_inv_x1, 1 sabl_and2_x1,
+                                       1 sabl_xor2_x1, 24 hv_tap, 450 hv_fill1
 Tap distance                           17.28 um
-Via1 access points, pin A              3 in each orientation (R0, MX)
-Via1 access points, pin Y              9 in each orientation (R0, MX)
-Router violations                      0
+Via1 access points, hv_inv_x1          A 3, Y 9, in each orientation (R0, MX)
+Via2 access points, SABL gates         3 or 4 a pin (sabl_and2_x1 in R0,
+                                       sabl_xor2_x1 in MX)
 =====================================  ========================================
+
+The SABL gates keep their Metal2 and Metal3 one Metal2 spacing and one via
+pad away from the rail lines. The supply straps drop via stacks onto the
+rails wherever they cross a row, and a pin that reached the rail line came
+within 0.13 um of such a stack's Metal2 in a first routing of this block
+(M2.b in the routed check).
 
 6. Cells to come
 ================

@@ -366,8 +366,19 @@ project, and the runs named in the last column show it fixed or still open.
        six functions tried.
      - medium
      - The router stacks no vias, and a small piece grows by at least the
-       layer's width at either end. sabl_ao21_x1 (A&B|C) still stops with a
-       piece of SEN that has no room.
+       layer's width at either end. With the rows of case 4.7 sabl_ao21_x1
+       (A&B|C) draws, and sabl_oa21_x1 ((A|B)&C) now stops earlier, with 9
+       nets still in conflict after the router's last resort.
      - ``make extra`` lists it in ``build/extra/misses``; pending rows
-       ``synth_extra:*:sabl_ao21_x1``.
+       ``synth_extra:*:sabl_oa21_x1``.
+   * - 4.7
+     - The block's supply straps drop via stacks onto the Metal1 rails where
+       they cross a row, with a Metal2 pad 0.145 um either side of the rail
+       line. The SABL pins and top Metal2 row reached 0.27 um from the rail
+       line, and the routed check found M2.b three times in the block.
+     - high
+     - The router keeps Metal2 and Metal3 one Metal2 spacing and one via pad
+       (0.355 um) from the top and bottom edges, and the pins take the two
+       highest rows that clear it.
+     - ``signoff run --only routed``.
 

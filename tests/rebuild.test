@@ -47,10 +47,13 @@ test rebuild-1.1 {two drawings 2 s apart give the same views} -body {
 } -result {}
 
 # The SABL gates are redrawn by the rebuilt check of signoff run, so this
-# test compares the views of the three cells drawn here only
-proc differing_drawn {committed drawn} {
+# test compares the views of the three cells drawn here only.  The device
+# cells beside them are left out: Magic numbers their ports by what the
+# session loaded before, and make cells loads the SABL gates too.
+proc differing_drawn {committed drawn cells} {
     set result {}
     foreach name [view_files $drawn] {
+        if {[file rootname [file tail $name]] ni $cells} continue
         set file [file join $committed $name]
         if {![file exists $file] || [od_test::read_file $file] ne [od_test::read_file [file join $drawn $name]]} {
             lappend result $name
@@ -60,7 +63,8 @@ proc differing_drawn {committed drawn} {
 }
 
 test rebuild-1.2 {a drawing gives the committed views of its cells} -body {
-    differing_drawn [file join $od_test::root views] [file join $first views]
+    differing_drawn [file join $od_test::root views] [file join $first views] \
+        {hv_inv_x1 hv_tap hv_fill1 oddrail_site}
 } -result {}
 
 test rebuild-1.3 {no timestamp other than 0 stands in a .mag} -body {

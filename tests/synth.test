@@ -366,7 +366,7 @@ test synth-4.10 {a pair still apart when the turns run out fails} -setup {
     synth_test::stand_in {{Y 12.0 Y_N 10.0 SEN 5.0 SEN_N 5.0} {Y 12.0 Y_N 11.0 SEN 5.0 SEN_N 5.0}
         {Y 12.0 Y_N 12.0 SEN 5.0 SEN_N 5.0}}
 } -body {
-    synth_test::balance 1.0 2
+    synth_test::balance 1.0 1
 } -cleanup {
     synth_test::restore
 } -returnCodes error -match glob -result {od: synth_probe: *}

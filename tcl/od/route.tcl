@@ -726,7 +726,6 @@ proc od::route::prelock {pairs} {
 # ripped up and routed again at a rising price for shared space, and a
 # pair whose mirror image clashes with itself is routed as two nets
 proc od::route::all {order {rounds 60}} {
-    if {[info exists ::env(OD_ROUTE_ROUNDS)]} { set rounds $::env(OD_ROUTE_ROUNDS) }
     variable pairs
     variable used
     variable terminals
@@ -818,18 +817,6 @@ proc od::route::all {order {rounds 60}} {
     return -code error "router: [llength [conflicts]] nets still clash after $rounds rounds: [join [conflicts] {, }]"
 }
 
-proc od::route::permutations {items} {
-    if {[llength $items] <= 1} {
-        return [list $items]
-    }
-    set result {}
-    foreach item $items {
-        foreach rest [permutations [lsearch -all -inline -not -exact $items $item]] {
-            lappend result [list $item {*}$rest]
-        }
-    }
-    return $result
-}
 
 # ------------------------------------------------------------------------------
 #  Drawing
@@ -1054,40 +1041,8 @@ proc od::route::union_area {shapes} {
 }
 
 # ------------------------------------------------------------------------------
-#  Map
+#  Clashes
 # ------------------------------------------------------------------------------
-
-# Text map of one layer: each node shows the first letter of the net that
-# took it, '#' where it is closed to every net, '.' where it is open
-proc od::route::map {layer {net {}}} {
-    variable columns
-    variable rows
-    variable used
-    set owner [dict create]
-    dict for {name elements} $used {
-        foreach element $elements {
-            lassign $element kind element_layer i j
-            if {$kind eq "node" && $element_layer eq $layer} {
-                dict set owner [list $i $j] [string index $name 0]
-            }
-        }
-    }
-    set lines {}
-    for {set j [expr {[llength $rows] - 1}]} {$j >= 0} {incr j -1} {
-        set line [format "%5.2f " [y $j]]
-        for {set i 0} {$i < [llength $columns]} {incr i} {
-            if {[dict exists $owner [list $i $j]]} {
-                append line [dict get $owner [list $i $j]]
-            } elseif {![closed $net [list node $layer $i $j]]} {
-                append line .
-            } else {
-                append line #
-            }
-        }
-        lappend lines $line
-    }
-    return [join $lines \n]
-}
 
 # Clashes of one net: element, the part that clashes and the other nets
 proc od::route::clashes_of {net} {

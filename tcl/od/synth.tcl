@@ -627,21 +627,6 @@ proc od::sabl_bridge_gate {cell x geometry} {
     od::route::fix VDD m1 {*}$pad
 }
 
-# Size of a gate pad: it holds the contact and a via, and meets M1.d
-# The bridge gate runs up the centre line in poly to a contact below the
-# VDD rail, so it takes no routing track under the pins
-proc od::sabl_bridge_gate {cell x geometry} {
-    set row [expr {[llength $od::route::rows] - 2}]
-    set y [od::route::y $row]
-    lassign [dict get $geometry poly] x1 y1 x2 y2
-    od::rect poly $x1 $y2 $x2 [expr {$y + [od::rule Cnt.a] / 2.0 + [od::rule Cnt.d]}]
-    od::poly_contact $x $y
-    lassign [od::sabl_pad_size] half_x half_y
-    set pad [list [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [od::tpl height]]
-    od::rect metal1 {*}$pad
-    od::route::fix VDD m1 {*}$pad
-}
-
 # Size of a gate pad: it holds the contact and a via with their endcaps
 # along x, and meets M1.d; kept low so a Metal1 wire passes between an
 # NMOS and a PMOS pad
