@@ -54,7 +54,14 @@ views: cells
 
 # OpenROAD places and routes the committed LEF views; the merge puts the
 # freshly written cell GDS under the routed DEF
-block: cells
+# The block takes the GDS that make cells last wrote, and draws the cells
+# only where none is there
+CELL_GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+
+$(CELL_GDS) &:
+	$(MAKE) cells
+
+block: $(CELL_GDS)
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	cd $(BLOCK) && BLOCK_ROOT=$(CURDIR) BLOCK_OUT=$(CURDIR)/$(BLOCK) JOBS=$(JOBS) \

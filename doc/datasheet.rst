@@ -49,9 +49,10 @@ lower band carries no pSD hint, because the kit's GDS output adds the hint after
 its last subtraction and an NMOS under pSD is read back as no device. The
 ThickGateOx boxes of neighbouring cells merge into one marker along the row.
 
-Signal pins are Metal1 strips centred on a Metal2 track (x on multiples of
-0.48 um inside the cell) with room for at least two Via1 landings and their
-enclosures. Cells carry no taps.
+Signal pins are centred on a Metal2 track (x on multiples of 0.48 um inside
+the cell). The pins of the static cells are Metal1 strips with room for at
+least two Via1 landings and their enclosures, and those of the SABL gates are
+Metal2 strips reached from Metal3 (Section 3.4). Cells carry no taps.
 
 2. Operating corners
 ====================

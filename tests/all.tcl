@@ -34,8 +34,24 @@ set report [file join $scratch od_tests.out]
 tcltest::configure -singleproc 1 -testdir $tests_dir -tmpdir $scratch \
     -outfile $report -verbose {body error}
 
+# OD_SUITES names some suites only, as the mutant runner does for the
+# suites that must catch each mutant; a name with no suite is an error
+set suites [lsort [glob -directory $tests_dir *.test]]
+if {[info exists env(OD_SUITES)] && [string trim $env(OD_SUITES)] ne {}} {
+    set chosen {}
+    foreach name $env(OD_SUITES) {
+        set file [file join $tests_dir $name.test]
+        if {$file ni $suites} {
+            puts stderr "all.tcl: OD_SUITES names $name, but there is no tests/$name.test"
+            exit 1
+        }
+        lappend chosen $file
+    }
+    set suites $chosen
+}
+
 set broken {}
-foreach suite [lsort [glob -directory $tests_dir *.test]] {
+foreach suite $suites {
     if {[catch {source $suite} message]} {
         lappend broken "[file tail $suite]: $message"
     }
@@ -73,7 +89,14 @@ foreach name $failed_names {
         lappend unexpected $name
     }
 }
+# A listed miss counts only where its suite ran; a test name starts with
+# the name of its suite
+set ran {}
+foreach suite $suites {
+    lappend ran [file rootname [file tail $suite]]
+}
 foreach name $misses {
+    if {[string match mutant:* $name] || [lindex [split $name -] 0] ni $ran} continue
     if {$name ni $failed_names} {
         puts "listed miss $name now passes: remove it from tests/misses"
         lappend unexpected $name

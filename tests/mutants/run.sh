@@ -16,6 +16,12 @@ listed_miss() {
     grep -qE "^mutant:$1([[:space:]]|$)" tests/misses
 }
 
+# Each mutant names, in a line 'Suites: ...' of its header, the tcltest
+# suites that must catch it; those run, as make test does in full in CI
+suites_of() {
+    sed -n '1,/^--- /p' "$1" | sed -n 's/^Suites: *//p' | head -n 1
+}
+
 # ------------------------------------------------------------------------------
 #  One mutant
 # ------------------------------------------------------------------------------
@@ -38,8 +44,14 @@ plant() {
         echo "mutant $name: the patch does not apply ($(head -n 1 "$copy/patch.out"))" > "$copy/verdict"
         return
     fi
+    local suites
+    suites=$(suites_of "$root/$patch")
+    if [ -z "$suites" ]; then
+        echo "mutant $name: its header names no suites (a line 'Suites: ...')" > "$copy/verdict"
+        return
+    fi
     local status=0
-    (cd "$copy" && make test > test.out 2>&1) || status=$?
+    (cd "$copy" && OD_SUITES="$suites" make test > test.out 2>&1) || status=$?
     local counts
     counts=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$copy/test.out" | tail -n 1 || true)
     if [ "$status" -ne 0 ] && [[ "$counts" =~ ^[0-9]+\ passed,\ [1-9][0-9]*\ failed$ ]]; then
@@ -61,9 +73,11 @@ if [ ! -e "${patches[0]}" ]; then
     exit 1
 fi
 
-# A copy without a mutant must pass, or a failure proves nothing
+# A copy without a mutant must pass the same suites, or a failure proves
+# nothing
+all_suites=$(for patch in "${patches[@]}"; do suites_of "$patch"; done | tr ' ' '\n' | sort -u | tr '\n' ' ')
 copy_tree "$work/baseline"
-if ! (cd "$work/baseline" && make test > test.out 2>&1); then
+if ! (cd "$work/baseline" && OD_SUITES="$all_suites" make test > test.out 2>&1); then
     tail -n 20 "$work/baseline/test.out"
     echo "mutants: make test fails on an unchanged copy"
     exit 1

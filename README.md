@@ -37,8 +37,8 @@ The other targets are listed in the following table.
 | Command | What it does |
 |---|---|
 | `make views` | copies freshly drawn views over the committed ones in `views/` |
-| `make block` | draws the cells, then places and routes `block/oddrail_block.v` in OpenROAD and merges the routed DEF with the cell GDS into `build/block/6_final.gds` |
-| `make mutants` | plants each deliberate test bug of `tests/mutants/` in a copy of the tree, where `make test` must fail |
+| `make block` | places and routes `block/oddrail_block.v` in OpenROAD on the GDS that `make cells` last wrote (drawing the cells first where no GDS is there) and merges the routed DEF with the cell GDS into `build/block/6_final.gds` |
+| `make mutants` | plants each deliberate test bug of `tests/mutants/` in a copy of the tree, where `make test` on the suites that the patch names in its `Suites:` line must fail (`OD_SUITES` selects suites for `make test`) |
 | `make extra` | draws the further functions of the synthesis study (`EXTRA_CELLS`) into `build/extra/`, one Magic a cell, and lists any that can't be drawn in `build/extra/misses`; `signoff/synth_extra.toml` judges them |
 | `make pictures` | renders every cell's GDS to `build/pictures/CELL.png` with the kit's layer colours and a scale bar |
 | `make signoff` | builds the block and runs the sign-off |
