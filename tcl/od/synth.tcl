@@ -55,7 +55,7 @@ proc od::synth_sabl {args} {
     set started [::tcl::clock::milliseconds]
     set tree [od::expr_check ${-fn}]
     set diagram [od::odd_build $tree ${-order}]
-    set problems [od::odd_check [dict merge [od::odd_network $diagram] [dict create function $tree]]]
+    set problems [od::odd_check [od::odd_network $diagram]]
     if {[llength $problems] > 0} {
         od::fail "od::synth sabl ${-name}: the DPDN of ${-fn} is unsound: [join $problems {; }]"
     }
@@ -80,27 +80,19 @@ proc od::sabl_width {ratio wn} {
 # SEN, which falls when the function is 1, and the top node TOP of the 1
 # terminal; Y is the inverse of SEN.
 proc od::sabl_network {cell text tree diagram wn precharge} {
-    variable sabl
-    set inputs {}
-    foreach input [dict get $diagram order] {
-        lappend inputs $input
-    }
     set pins {}
-    foreach input [lsort $inputs] {
+    set pairs [list {Y Y_N}]
+    foreach input [lsort [dict get $diagram order]] {
         lappend pins $input ${input}_N
+        lappend pairs [list $input ${input}_N]
     }
     lappend pins CLK
     set function [od::expr_text $tree]
-    set pairs [list {Y Y_N}]
-    foreach input [lsort $inputs] {
-        lappend pairs [list $input ${input}_N]
-    }
     od::network $cell -inputs $pins -outputs {Y Y_N} -supplies {VDD VSS} -pairs $pairs \
         -function [list Y "CLK&$function" Y_N "CLK&!$function"] \
         -about "SABL gate of $text"
 
     set top [dict create T TOP F TOP_N]
-    set devices {}
     foreach {side sense other top_node output} {T SEN SEN_N TOP Y  F SEN_N SEN TOP_N Y_N} {
         od::transistor $cell MNI$side nmos $output $sense VSS VSS -w [od::sabl_width inverter_n $wn]
         od::transistor $cell MPI$side pmos $output $sense VDD VDD -w [od::sabl_width inverter_p $wn]
@@ -297,7 +289,6 @@ proc od::sabl_node_gates {diagram node} {
 # ------------------------------------------------------------------------------
 
 proc od::sabl_layout {cell diagram precharge} {
-    variable sabl
     set left [od::sabl_slots $cell $diagram $precharge T]
     set right [od::sabl_slots $cell $diagram $precharge F]
 

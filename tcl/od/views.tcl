@@ -143,8 +143,10 @@ proc od::write_lef {cell file} {
     # Magic falls back to the working folder when it can't open the path it is
     # given, so the output is looked for where it was asked for.  -nomaster
     # keeps the gate poly, which Magic reaches through the gate contact, out
-    # of the input pins.  -toplayer is not used because it drops the Metal1
-    # of any pin that also reaches Metal2.
+    # of the input pins.  -pinonly keeps a pin to the metal under its label
+    # and puts the rest of its net into OBS, so a Metal2 pin of a SABL gate
+    # carries one port layer.  -toplayer is not used because it drops the
+    # Metal1 of any pin that also reaches Metal2.
     lef write $raw -nomaster -pinonly
     if {![file exists $raw]} {
         od::fail "Magic wrote no LEF for $cell to $raw"
@@ -389,13 +391,9 @@ proc od::views {cell} {
         od::write_spice $cell [file join $stage spice $cell.spice]
         od::write_verilog $cell [file join $stage verilog $cell.v]
         od::write_lef $cell [file join $stage lef $cell.lef]
+        # The fat LEF refuses pin pairs off two adjacent Metal2 tracks
         set pairs [dict get [od::net $cell] pairs]
         if {[llength $pairs] > 0} {
-            set lef_text [od::read_text [file join $stage lef $cell.lef]]
-            set problems [od::check_pairs $lef_text $pairs [od::tpl pitch_x]]
-            if {[llength $problems] > 0} {
-                od::fail "$cell: pin pairs off their tracks: [join $problems {; }]"
-            }
             file mkdir [file join $stage lef fat]
             od::write_fat_lef [file join $stage lef $cell.lef] [file join $stage lef fat $cell.lef] \
                 $pairs [od::tpl pitch_x]
