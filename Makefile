@@ -16,8 +16,10 @@ BLOCK   := build/block
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt
 TECH_LEF     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 JOBS    ?= $(shell nproc)
+CORNERS ?= typ slow
+LIB_VIEWS ?= views
 
-.PHONY: setup cells extra views block pictures test mutants signoff clean
+.PHONY: setup cells extra views lib libcheck block pictures test mutants signoff clean
 
 # ------------------------------------------------------------------------------
 #  Cells
@@ -43,10 +45,37 @@ extra: setup
 	@grep -h 'od: synth' $(EXTRA)/logs/*.log
 	@if [ -s $(EXTRA)/misses ]; then echo "make extra: not drawn: $$(cat $(EXTRA)/misses)"; fi
 
-# Renew the committed views from a fresh drawing
+# Renew the committed views from a fresh drawing and characterisation
 views: cells
+	$(MAKE) lib LIB_VIEWS=$(REBUILT)
 	rm -rf views
 	cp -r $(REBUILT) views
+
+# ------------------------------------------------------------------------------
+#  Liberty
+# ------------------------------------------------------------------------------
+
+# The block and the Liberty take the GDS that make cells last wrote, and
+# draw the cells only where none is there
+CELL_GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+
+$(CELL_GDS) &:
+	$(MAKE) cells
+
+# signoff extract writes the netlists that the characteriser simulates;
+# the Liberty goes to $(LIB_VIEWS)/lib and the specify blocks of the
+# models in $(LIB_VIEWS)/verilog follow its typical tables
+lib: setup $(CELL_GDS)
+	/usr/bin/time -f 'make lib: %e s wall, %U s user and %S s system CPU' sh -c '\
+		signoff extract signoff/oddrail.toml $(CELLS) && \
+		tclsh char/char.tcl -cells "$(CELLS)" -corners "$(CORNERS)" -jobs $(JOBS) -views $(LIB_VIEWS)'
+
+# Second simulations of the committed typical Liberty: a hand-written deck
+# of hv_inv_x1 (delays, energy and the load's C V^2) and one late-input arc
+# of sabl_and2_x1, which signoff does not simulate
+libcheck: setup
+	python3 bench/char_check/check.py
+	python3 bench/char_check/sabl_late.py
 
 # ------------------------------------------------------------------------------
 #  Routed block
@@ -54,13 +83,6 @@ views: cells
 
 # OpenROAD places and routes the committed LEF views; the merge puts the
 # freshly written cell GDS under the routed DEF
-# The block takes the GDS that make cells last wrote, and draws the cells
-# only where none is there
-CELL_GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
-
-$(CELL_GDS) &:
-	$(MAKE) cells
-
 block: $(CELL_GDS)
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
@@ -90,6 +112,8 @@ pictures: cells
 
 test: setup
 	python3 -m unittest discover -s tests -p 'balance_test.py'
+	python3 -m unittest discover -s bench/char_check -p '*_test.py'
+	python3 -m unittest discover -s scripts -p 'timing_table_test.py'
 	$(MAGIC) bench/balance/wire_check.tcl </dev/null
 	$(MAGIC) tests/all.tcl </dev/null
 

@@ -145,10 +145,14 @@ every device, 2 fF on each internal node and 5 fF on R and R_N.
        leaf and a 0.2 ns release lose the bit, and no timing arc covers the
        falling CLK to falling output.
      - high
-     - Not built yet. SABL gates get an earliest CLK-fall to output-fall arc;
-       dr_dff_x1 hold is checked against it with routed clock skew at both
-       corners, and the routed simulation compares q with the sum.
-     - Open as ``plan:arc:sabl_release`` and ``plan:timing:register_hold``.
+     - Half built. The Liberty of both corners holds the release arc of
+       sabl_and2_x1 and sabl_xor2_x1 (the ``cell_fall`` table of each CLK
+       arc), at the slowest side state, for the hold check to read with an
+       early derate. dr_dff_x1, its hold check against the release with
+       routed clock skew, and the routed simulation that compares q with the
+       sum are not built.
+     - ``signoff run`` (arcs) compares the release delays with ngspice at
+       both corners. Open as ``plan:timing:register_hold``.
    * - 2.3
      - Mismatch, not noise, decides the random bit. The planned pair gave an
        offset sigma of 11.2 mV over 40 mismatch samples against 0.80 mV of
@@ -382,3 +386,84 @@ project, and the runs named in the last column show it fixed or still open.
        highest rows that clear it.
      - ``signoff run --only routed``.
 
+
+5. Characterisation
+===================
+
+The cases below were found while ``make lib`` was built and its Liberty was
+taken through ``signoff run`` and the second simulations of ``make libcheck``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 5.1
+     - The evaluation delay of a SABL gate depends on what the cycle before
+       left on its inner nodes. Tables taken from the second of two equal
+       cycles alone read CLK to Y_N of sabl_and2_x1 (typ, 212 ps, 3.48 fF)
+       as 282.4 ps, where ``signoff`` simulated 287.4 to 295.3 ps in a first
+       cycle after a long precharge, 4.4 percent under its slowest state
+       against a 5 percent limit.
+     - medium
+     - Every delay and transition table of a clocked cell holds the slower
+       of the first cycle after a long precharge and the second of two
+       equal cycles. The same point now reads 294.8 ps.
+     - ``signoff run`` (arcs).
+   * - 5.2
+     - Internal energy came from the supply current summed over the time
+       points, and time steps of up to 0.2 ns lose part of a heavy load's
+       charge. The rising-output energy of hv_inv_x1 at 88.6 fF read 36.5 fJ
+       against 50.6 fJ at a 20 ps step, and the second simulation differed
+       by 9.7 percent at its middle point against a 10 percent limit.
+     - medium
+     - Each point carries a charge meter, a current-controlled source that
+       copies the supply current into a 1 pF capacitor, which the solver
+       integrates with the circuit. The second simulation now differs by
+       3.1 percent.
+     - ``make libcheck`` (``bench/char_check/check.py``).
+   * - 5.3
+     - ngspice ``Error:`` lines were not caught, because ``\b`` in a Tcl
+       regular expression is a backspace, not a word boundary. A failed
+       measure was then reported only by its ``failed!`` line, and an error
+       line with every value present passed.
+     - high
+     - The reader matches ``\y``.
+     - ``char-1.5``, ``char-1.7``.
+   * - 5.4
+     - The model reader refused the rise-only specify lines (``(A => Y) =
+       0.349;``) that the specify writer adds for late-input arcs, so a
+       second ``make lib`` on the committed views failed for both SABL gates.
+     - high
+     - The reader takes a single delay as well as a pair.
+     - ``char-6.3`` to ``char-6.5``, ``char-7.5``.
+   * - 5.5
+     - ``signoff`` does not simulate the late-input arcs of the SABL gates,
+       because no legal input sequence holds a pair low after CLK rises.
+     - medium
+     - A hand-written deck of sabl_and2_x1 simulates A to Y at one grid
+       point. It gave 417.6 ps against 417.8 ps in the Liberty. The other
+       13 late arcs rest on the characteriser alone.
+     - ``make libcheck`` (``bench/char_check/sabl_late.py``).
+   * - 5.6
+     - ``signoff`` simulates with a relative tolerance of 1e-3, and at the
+       lightest loads reads output transitions up to about 3 percent
+       shorter than the characteriser's runs at 1e-4 (sabl_xor2_x1, slow,
+       CLK to Y fall at 3.42 fF: 89.3 ps against 92.0 ps with a 20 ps step).
+     - low
+     - None. The characteriser keeps the tighter tolerance, and every
+       transition lies within the 5 percent of the arcs check.
+     - ``signoff run`` (arcs).
+   * - 5.7
+     - ``make lib`` spends about 8.9 CPU-minutes of ngspice on three logic
+       cells at two corners, against about 6 that the plan's budget of 20
+       for twelve cells leaves. Two thirds of the table runs are the
+       late-input arcs, eight side-state sets a gate against four for CLK.
+     - low
+     - None yet. Runs are split by arc and slew, which was the cheapest
+       split tried, and each carries the time steps of one ramp.
+     - ``make lib`` prints its CPU and wall minutes.

@@ -50,12 +50,20 @@ test rebuild-1.1 {two drawings 2 s apart give the same views} -body {
 # test compares the views of the three cells drawn here only.  The device
 # cells beside them are left out: Magic numbers their ports by what the
 # session loaded before, and make cells loads the SABL gates too.
+# The specify block of a committed model is written by make lib, not by
+# the drawing, so it is left out of the comparison
+proc without_specify {text} {
+    regsub -all {\n\n    specify\n.*?\n    endspecify} $text {} text
+    return $text
+}
+
 proc differing_drawn {committed drawn cells} {
     set result {}
     foreach name [view_files $drawn] {
         if {[file rootname [file tail $name]] ni $cells} continue
         set file [file join $committed $name]
-        if {![file exists $file] || [od_test::read_file $file] ne [od_test::read_file [file join $drawn $name]]} {
+        if {![file exists $file] ||
+            [without_specify [od_test::read_file $file]] ne [od_test::read_file [file join $drawn $name]]} {
             lappend result $name
         }
     }

@@ -8,4 +8,8 @@ module hv_inv_x1 (A, Y);
     output Y;
 
     assign Y = ~A;
+
+    specify
+        (A => Y) = (0.174, 0.154);
+    endspecify
 endmodule

@@ -14,4 +14,15 @@ module sabl_and2_x1 (A, A_N, B, B_N, CLK, Y, Y_N);
 
     assign Y = CLK&(A&B);
     assign Y_N = CLK&~(A&B);
+
+    specify
+        (CLK => Y) = (0.331, 0.381);
+        (A => Y) = 0.349;
+        (B => Y) = 0.315;
+        (CLK => Y_N) = (0.328, 0.378);
+        (A => Y_N) = 0.327;
+        (A_N => Y_N) = 0.340;
+        (B => Y_N) = 0.308;
+        (B_N => Y_N) = 0.331;
+    endspecify
 endmodule

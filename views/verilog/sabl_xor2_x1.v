@@ -14,4 +14,17 @@ module sabl_xor2_x1 (A, A_N, B, B_N, CLK, Y, Y_N);
 
     assign Y = CLK&(A^B);
     assign Y_N = CLK&~(A^B);
+
+    specify
+        (CLK => Y) = (0.419, 0.281);
+        (A => Y) = 0.407;
+        (A_N => Y) = 0.399;
+        (B => Y) = 0.376;
+        (B_N => Y) = 0.370;
+        (CLK => Y_N) = (0.426, 0.283);
+        (A => Y_N) = 0.412;
+        (A_N => Y_N) = 0.410;
+        (B => Y_N) = 0.378;
+        (B_N => Y_N) = 0.421;
+    endspecify
 endmodule

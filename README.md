@@ -36,7 +36,8 @@ The other targets are listed in the following table.
 
 | Command | What it does |
 |---|---|
-| `make views` | copies freshly drawn views over the committed ones in `views/` |
+| `make lib` | extracts each cell with `signoff extract`, characterises it at `CORNERS` (default `typ slow`) with ngspice and writes `views/lib/oddrail_CORNER.lib` and the specify blocks of the Verilog models (`LIB_VIEWS=DIR` writes under another views folder); it prints its CPU and wall minutes |
+| `make views` | draws and characterises afresh and copies the new views over the committed ones in `views/` |
 | `make block` | places and routes `block/oddrail_block.v` in OpenROAD on the GDS that `make cells` last wrote (drawing the cells first where no GDS is there) and merges the routed DEF with the cell GDS into `build/block/6_final.gds` |
 | `make mutants` | plants each deliberate test bug of `tests/mutants/` in a copy of the tree, where `make test` on the suites that the patch names in its `Suites:` line must fail (`OD_SUITES` selects suites for `make test`) |
 | `make extra` | draws the further functions of the synthesis study (`EXTRA_CELLS`) into `build/extra/`, one Magic a cell, and lists any that can't be drawn in `build/extra/misses`; `signoff/synth_extra.toml` judges them |
@@ -45,8 +46,8 @@ The other targets are listed in the following table.
 
 `PYTHON_EXE` names a Python with the `klayout` module (default
 `/opt/eda/bin/python3`), under which the GDS probe of the tests and the block
-merge run. `JOBS` sets the threads of the router and of `make mutants`
-(default: all cores).
+merge run. `JOBS` sets the threads of the router, the ngspice workers of
+`make lib` and the runs of `make mutants` (default: all cores).
 
 ## 2. Sign-off
 
@@ -86,7 +87,21 @@ Verilog's precedence, and at most three inputs; `-order` sets the input order
 of the decision diagram and `-wn` the DPDN width in um. The call prints the
 seconds it took, most of them in the router.
 
-## 4. Layout
+## 4. Characterisation
+
+The characteriser is the Tcl package `odchar` in `char/`, run by
+`char/char.tcl` in tclsh. It reads each cell's Verilog model and the netlist
+that `signoff extract` leaves in `build/extracted/`, writes ngspice decks with
+one instance a point, and runs them in a pool of workers, one thread and one
+run folder each, under `build/char/`. A static cell gets an arc from every
+input to every output that it can switch. A SABL gate gets the evaluation arc
+(CLK rise to output rise) and the release arc (CLK fall to output fall) over
+every legal input state, and an arc from each input rail to each output that
+it can raise when it arrives after CLK. The Liberty header states the
+thresholds, the input ramp and how the table indices are chosen, and
+`signoff/oddrail.toml` gives the same ramp in `[models]`.
+
+## 5. Layout
 
 The following table lists the top-level folders.
 
@@ -94,9 +109,10 @@ The following table lists the top-level folders.
 |---|---|
 | `oddrail.tcl` | loads the `od` package into Magic and, with `OD_CELLS` set, draws cells in batch |
 | `tcl/od/` | the package: rules, template, networks, expression parser, decision diagrams, SABL synthesis, grid router, drawing and views |
+| `char/` | the characteriser: cell arcs, decks, worker pool, result reader, table indices, Liberty and specify writers |
 | `cells/` | one recipe a cell |
 | `block/` | routed block: netlist, OpenROAD script and power script, KLayout merge |
-| `views/` | committed views written by `od::views`: `.mag`, SPICE, LEF and Verilog |
+| `views/` | committed views: `.mag`, SPICE, LEF and Verilog written by `od::views`, Liberty in `views/lib/` written by `make lib` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest suites, `cases/` for inputs made here, `faults/` for the specification's fault patches, `mutants/` for deliberate test bugs that the suites must catch, `misses` for failing cases that stay in |
 | `bench/balance/` | rail-balance bench of the SABL gates and the hand check of one Metal1 wire |
