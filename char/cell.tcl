@@ -131,7 +131,7 @@ proc ::odchar::cell_describe {cell verilog_path netlist_path} {
     set inputs [dict get $model inputs]
     set outputs [dict get $model outputs]
     set description [dict create name $cell inputs $inputs outputs $outputs \
-        functions [dict get $model functions] data {} clock {} ports {}]
+        functions [dict get $model functions] data {} ports {}]
     if {$outputs eq {}} {
         dict set description kind none
         return $description
@@ -156,7 +156,6 @@ proc ::odchar::cell_describe {cell verilog_path netlist_path} {
         }
         dict set description kind dynamic
         dict set description data $data
-        dict set description clock CLK
     } else {
         dict set description kind static
         dict set description data $inputs

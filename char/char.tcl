@@ -45,19 +45,18 @@ proc lef_area {path} {
     error "char.tcl: $path: no SIZE"
 }
 
-set cells {}
-foreach cell [dict get $options -cells] {
-    lappend cells [list $cell [file join $verilog_folder $cell.v] \
-        [file join [dict get $options -extracted] $cell.spice] \
-        [lef_area [file join $views lef $cell.lef]]]
-}
-
 # ------------------------------------------------------------------------------
 #  Run
 # ------------------------------------------------------------------------------
 
 set start [::tcl::clock::milliseconds]
 if {[catch {
+    set cells {}
+    foreach cell [dict get $options -cells] {
+        lappend cells [list $cell [file join $verilog_folder $cell.v] \
+            [file join [dict get $options -extracted] $cell.spice] \
+            [lef_area [file join $views lef $cell.lef]]]
+    }
     set library [odchar::characterise $cells [dict get $options -corners] $jobs [dict get $options -folder]]
     file mkdir [file join $views lib]
     dict for {corner_name entries} $library {
@@ -77,10 +76,11 @@ if {[catch {
     exit 1
 }
 
-# CPU time of the ngspice runs, which the pool has reaped
+# CPU time of the ngspice runs, which the pool has reaped, from the
+# children's fields of /proc/self/stat
 set handle [open /proc/self/stat]
 set fields [split [lindex [split [read $handle] )] 1]]
 close $handle
 set ticks [expr {[lindex $fields 14] + [lindex $fields 15]}]
 puts [format "odchar: %.2f CPU-minutes of ngspice, %.2f wall minutes, %d workers" \
-    [expr {$ticks / 100.0 / 60}] [expr {([::tcl::clock::milliseconds] - $start) / 60000.0}] $jobs]
+    [expr {$ticks / double([exec getconf CLK_TCK]) / 60}] [expr {([::tcl::clock::milliseconds] - $start) / 60000.0}] $jobs]

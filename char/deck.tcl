@@ -79,7 +79,6 @@ proc ::odchar::deck_write {path title corner description points netlist} {
     variable leak_options
     variable largest_step
     variable first_edge
-    global env
 
     set vdd [dict get $corner vdd]
     set slowest 0
@@ -100,7 +99,7 @@ proc ::odchar::deck_write {path title corner description points netlist} {
     set timing [dict create t0 $first_edge half $half vdd $vdd]
 
     set lines [list "* $title" \
-        ".lib $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib [dict get $corner section]" \
+        ".lib [file join [kit_ngspice] models cornerMOShv.lib] [dict get $corner section]" \
         ".include [file normalize $netlist]" \
         ".temp [dict get $corner temp]" \
         ".option $deck_options" \
@@ -166,11 +165,12 @@ proc ::odchar::point_lines {description point timing} {
     # integrated by the solver itself
     lappend lines "fq$id 0 q$id vdd$id 1" "cq$id q$id 0 1e-12" "rq$id q$id 0 1e12"
 
-    # Edges of the moving inputs
+    # Edges of the moving inputs; a clocked point runs two cycles
+    set two_cycles [list $t0 1 [expr {$t0 + $half}] 0 [expr {$t0 + 2 * $half}] 1 [expr {$t0 + 3 * $half}] 0]
     set edges [dict create]
     set cycles 1
     switch $kind {
-        static - cap {
+        combinational - cap {
             if {[dict get $description kind] eq "dynamic" && [dict get $point pin] ne "CLK"} {
                 set pin [dict get $point pin]
                 set partner [expr {[string match *_N $pin] ? [string range $pin 0 end-2] : "${pin}_N"}]
@@ -178,7 +178,7 @@ proc ::odchar::point_lines {description point timing} {
                 dict set edges $partner [list $t0 [expr {![dict get $levels $partner]}] [expr {$t0 + $half}] [dict get $levels $partner]]
             } elseif {[dict get $point pin] eq "CLK"} {
                 set cycles 2
-                dict set edges CLK [list $t0 1 [expr {$t0 + $half}] 0 [expr {$t0 + 2 * $half}] 1 [expr {$t0 + 3 * $half}] 0]
+                dict set edges CLK $two_cycles
             } else {
                 set pin [dict get $point pin]
                 dict set edges $pin [list $t0 1 [expr {$t0 + $half}] 0]
@@ -186,15 +186,17 @@ proc ::odchar::point_lines {description point timing} {
         }
         clock {
             set cycles 2
-            dict set edges CLK [list $t0 1 [expr {$t0 + $half}] 0 [expr {$t0 + 2 * $half}] 1 [expr {$t0 + 3 * $half}] 0]
+            dict set edges CLK $two_cycles
         }
         late {
             set cycles 2
-            dict set edges CLK [list $t0 1 [expr {$t0 + $half}] 0 [expr {$t0 + 2 * $half}] 1 [expr {$t0 + 3 * $half}] 0]
+            dict set edges CLK $two_cycles
             set lag [expr {[ramp [dict get $point clock_slew]] + $late_lag}]
-            set pin [dict get $point pin]
-            dict set edges $pin [list [expr {$t0 + $lag}] 1 [expr {$t0 + $half + $lag}] 0 \
-                [expr {$t0 + 2 * $half + $lag}] 1 [expr {$t0 + 3 * $half + $lag}] 0]
+            set lagged {}
+            foreach {time level} $two_cycles {
+                lappend lagged [expr {$time + $lag}] $level
+            }
+            dict set edges [dict get $point pin] $lagged
         }
         leak {
             if {[dict exists $levels CLK] && [dict get $levels CLK]} {
@@ -237,12 +239,12 @@ proc ::odchar::point_lines {description point timing} {
     set high [expr {$slew_high * $vdd}]
     set supply "i(vdd$id)"
     switch $kind {
-        static - clock - late {
+        combinational - clock - late {
             set output p${id}_[string tolower [dict get $point output]]
             set pin p${id}_[string tolower [dict get $point pin]]
 
             # Edge numbers and windows of the output's rise and fall
-            if {$kind eq "static"} {
+            if {$kind eq "combinational"} {
                 if {[dict get $point rises]} {
                     set rise [list rise 1 [expr {$t0}] [expr {$t0 + $half}]]
                     set fall [list fall 1 [expr {$t0 + $half}] [expr {$t0 + 2 * $half}]]
@@ -266,7 +268,7 @@ proc ::odchar::point_lines {description point timing} {
 
             # A clocked cell's first cycle follows a long precharge from the
             # operating point, which can be slower than the steady cycle
-            if {$kind ne "static"} {
+            if {$kind ne "combinational"} {
                 lappend measures {*}[edge_measures $id rise $pin rise 1 $output $mid $low $high \
                     [expr {$t0 + $half}] first]
                 if {$kind ne "late"} {

@@ -8,13 +8,18 @@ namespace eval ::odchar {
     variable pool
 }
 
-# Every run folder gets the kit's device models and one thread
-proc ::odchar::spiceinit {folder} {
+# ngspice folder of the kit
+proc ::odchar::kit_ngspice {} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "odchar: PDK_ROOT is not set, so the kit's device models can't be found"
     }
-    set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    return [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+}
+
+# Every run folder gets the kit's device models and one thread
+proc ::odchar::spiceinit {folder} {
+    set osdi [file join [kit_ngspice] osdi]
     set lines [list "set num_threads=1" "set ng_nomodcheck"]
     foreach model {psp103 psp103_nqs r3_cmc mosvar} {
         lappend lines "osdi [file join $osdi $model.osdi]"

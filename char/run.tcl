@@ -98,7 +98,7 @@ proc ::odchar::setup_points {description} {
 }
 
 # Arcs whose tables the pilots follow: each output's first side state
-proc ::odchar::pilot_arcs {description arcs} {
+proc ::odchar::pilot_arcs {arcs} {
     set chosen {}
     foreach arc $arcs {
         if {[dict get $arc kind] in {combinational clock}} {
@@ -108,18 +108,18 @@ proc ::odchar::pilot_arcs {description arcs} {
     return $chosen
 }
 
-proc ::odchar::arc_points {arcs slews loads other_load clock_slew {id 0}} {
+# Points of every side state, slew and load of the arcs; a point's kind is
+# its arc's
+proc ::odchar::arc_points {arcs slews loads other_load clock_slew} {
     set points {}
+    set id 0
     foreach arc $arcs {
-        set side_number -1
         foreach side [dict get $arc sides] {
-            incr side_number
             foreach slew $slews {
                 foreach load $loads {
-                    set kind [expr {[dict get $arc kind] eq "combinational" ? "static" : [dict get $arc kind]}]
-                    lappend points [dict create id [incr id] kind $kind pin [dict get $arc pin] \
+                    lappend points [dict create id [incr id] kind [dict get $arc kind] pin [dict get $arc pin] \
                         output [dict get $arc output] levels [dict get $side levels] \
-                        rises [dict get $side rises] slew $slew load $load side $side_number \
+                        rises [dict get $side rises] slew $slew load $load \
                         other_load $other_load clock_slew $clock_slew]
                 }
             }
@@ -254,7 +254,7 @@ proc ::odchar::characterise {cells corner_names workers folder} {
         set low [round_to [least $lightest] $pf]
         set loads [geometric $low [expr {$fanout_span * $low}] 7 $pf]
         dict set library $corner_name $name [dict merge $entry $figures [dict create load_pilot $loads]]
-        set arcs [pilot_arcs [dict get $entry description] [dict get $entry arcs]]
+        set arcs [pilot_arcs [dict get $entry arcs]]
         lappend load_jobs $key [job $entry [arc_points $arcs [list $pilot_slew] $loads $low $pilot_slew]]
     }
 
@@ -285,7 +285,7 @@ proc ::odchar::characterise {cells corner_names workers folder} {
         dict set library $corner_name $name slew_pilot $slews
         dict set library $corner_name $name load_bend [list $bend $miss]
         set middle_load [lindex $loads 3]
-        set arcs [pilot_arcs [dict get $entry description] [dict get $entry arcs]]
+        set arcs [pilot_arcs [dict get $entry arcs]]
         lappend slew_jobs $key [job $entry \
             [arc_points $arcs $slews [list $middle_load] [lindex $loads 0] [lindex $slews 3]]]
     }

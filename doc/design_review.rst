@@ -459,9 +459,9 @@ taken through ``signoff run`` and the second simulations of ``make libcheck``.
        transition lies within the 5 percent of the arcs check.
      - ``signoff run`` (arcs).
    * - 5.7
-     - ``make lib`` spends about 8.9 CPU-minutes of ngspice on three logic
-       cells at two corners, against about 6 that the plan's budget of 20
-       for twelve cells leaves. Two thirds of the table runs are the
+     - ``make lib`` spends 8.2 to 10.0 CPU-minutes of ngspice on three
+       logic cells at two corners (runs on 2 to 8 workers), against about 6
+       that the plan's budget of 20 for twelve cells leaves. Two thirds of the table runs are the
        late-input arcs, eight side-state sets a gate against four for CLK.
      - low
      - None yet. Runs are split by arc and slew, which was the cheapest

@@ -350,7 +350,7 @@ test char-5.2 {conditions list the pins in sorted order} -body {
 } -result {A&!B A&!A_N&!B&B_N&CLK}
 
 test char-5.3 {a library of one cell has balanced braces} -body {
-    set description [odchar::cell_describe hv_inv_x1 [file join $cases char_hv_inv_x1.v] \
+    set description [odchar::cell_describe hv_inv_x1 [file join $cases hv_inv_x1.v] \
         [file join $cases char_hv_inv_x1.spice]]
     set slews {1e-10 4e-10}
     set loads {1e-15 8e-15}
@@ -379,8 +379,8 @@ test char-5.3 {a library of one cell has balanced braces} -body {
 test char-6.1 {the inverter is a static cell} -body {
     set description [odchar::cell_describe hv_inv_x1 [file join $od_test::root views verilog hv_inv_x1.v] \
         [file join $cases char_hv_inv_x1.spice]]
-    dict filter $description key kind data clock ports
-} -result {data A clock {} ports {A Y VDD VSS} kind static}
+    dict filter $description key kind data ports
+} -result {data A ports {A Y VDD VSS} kind static}
 
 test char-6.2 {the inverter has one negative unate arc} -body {
     odchar::cell_arcs [odchar::cell_describe hv_inv_x1 [file join $od_test::root views verilog hv_inv_x1.v] \
@@ -390,8 +390,8 @@ test char-6.2 {the inverter has one negative unate arc} -body {
 test char-6.3 {the SABL AND is a dynamic cell with pairs A and B} -body {
     set description [odchar::cell_describe sabl_and2_x1 [file join $cases char_sabl_and2.v] \
         [file join $cases char_sabl_and2.spice]]
-    dict filter $description key kind data clock
-} -result {data {A B} clock CLK kind dynamic}
+    dict filter $description key kind data
+} -result {data {A B} kind dynamic}
 
 test char-6.4 {the SABL AND has clock and late arcs} -body {
     char_test::arc_summary [odchar::cell_arcs [odchar::cell_describe sabl_and2_x1 \
@@ -414,7 +414,7 @@ test char-6.7 {a clocked input without its _N rail fails} -body {
 } -returnCodes error -match glob -result {odchar: */char_unpaired.v: input B of a clocked cell has no B_N}
 
 test char-6.8 {a port missing from the netlist fails} -body {
-    odchar::cell_describe hv_inv_x1 [file join $cases char_hv_inv_x1.v] [file join $cases char_no_port.spice]
+    odchar::cell_describe hv_inv_x1 [file join $cases hv_inv_x1.v] [file join $cases char_no_port.spice]
 } -returnCodes error -match glob -result {odchar: */char_no_port.spice: hv_inv_x1 has no port Y}
 
 test char-6.9 {a missing model fails} -body {
@@ -422,12 +422,12 @@ test char-6.9 {a missing model fails} -body {
 } -returnCodes error -match glob -result {odchar: */none.v: file not found}
 
 test char-6.10 {a missing netlist fails} -body {
-    odchar::cell_describe hv_inv_x1 [file join $cases char_hv_inv_x1.v] [file join $cases none.spice]
+    odchar::cell_describe hv_inv_x1 [file join $cases hv_inv_x1.v] [file join $cases none.spice]
 } -returnCodes error -match glob -result {odchar: */none.spice: file not found}
 
 test char-6.11 {a model of another cell fails} -body {
-    odchar::cell_describe sabl_and2_x1 [file join $cases char_hv_inv_x1.v] [file join $cases char_sabl_and2.spice]
-} -returnCodes error -match glob -result {odchar: */char_hv_inv_x1.v: module hv_inv_x1, not sabl_and2_x1}
+    odchar::cell_describe sabl_and2_x1 [file join $cases hv_inv_x1.v] [file join $cases char_sabl_and2.spice]
+} -returnCodes error -match glob -result {odchar: */hv_inv_x1.v: module hv_inv_x1, not sabl_and2_x1}
 
 test char-6.12 {functions follow Verilog over every state} -body {
     set truth {}
@@ -489,13 +489,13 @@ endmodule
 }
 
 test char-7.1 {a block is added before endmodule} -body {
-    set path [char_test::copy char_hv_inv_x1.v]
+    set path [char_test::copy hv_inv_x1.v]
     odchar::specify_write $path $char_test::inverter_entry
     od_test::read_file $path
 } -result $char_test::inverter_specified
 
 test char-7.2 {a second write leaves exactly one block} -body {
-    set path [char_test::copy char_hv_inv_x1.v]
+    set path [char_test::copy hv_inv_x1.v]
     odchar::specify_write $path $char_test::inverter_entry
     odchar::specify_write $path $char_test::inverter_entry
     set text [od_test::read_file $path]
@@ -506,7 +506,7 @@ test char-7.2 {a second write leaves exactly one block} -body {
 test char-7.3 {an open specify block fails and leaves the model} -body {
     set path [char_test::write [file join $char_dir open_specify.v] [string map \
         [list "    assign Y = ~A;\n" "    assign Y = ~A;\n\n    specify\n        (A => Y) = (0.174, 0.154);\n"] \
-        [od_test::read_file [file join $cases char_hv_inv_x1.v]]]]
+        [od_test::read_file [file join $cases hv_inv_x1.v]]]]
     set before [od_test::read_file $path]
     list [catch {odchar::specify_write $path $char_test::inverter_entry} message] \
         [string match {odchar: */open_specify.v: specify has no endspecify} $message] \
@@ -515,12 +515,12 @@ test char-7.3 {an open specify block fails and leaves the model} -body {
 
 test char-7.4 {a model without endmodule fails} -body {
     set path [char_test::write [file join $char_dir no_end.v] [string map [list "endmodule\n" {}] \
-        [od_test::read_file [file join $cases char_hv_inv_x1.v]]]]
+        [od_test::read_file [file join $cases hv_inv_x1.v]]]]
     odchar::specify_write $path $char_test::inverter_entry
 } -returnCodes error -match glob -result {odchar: */no_end.v: no endmodule}
 
 test char-7.5 {a model with a rise-only path reads back} -body {
-    set path [char_test::copy char_hv_inv_x1.v]
+    set path [char_test::copy hv_inv_x1.v]
     odchar::specify_write $path $char_test::late_entry
     list [regexp -line {^\s*\(A => Y\) = 0\.174;$} [od_test::read_file $path]] \
         [dict get [odchar::read_verilog $path] functions]

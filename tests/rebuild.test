@@ -46,10 +46,6 @@ test rebuild-1.1 {two drawings 2 s apart give the same views} -body {
     differing [file join $first views] [file join $second views]
 } -result {}
 
-# The SABL gates are redrawn by the rebuilt check of signoff run, so this
-# test compares the views of the three cells drawn here only.  The device
-# cells beside them are left out: Magic numbers their ports by what the
-# session loaded before, and make cells loads the SABL gates too.
 # The specify block of a committed model is written by make lib, not by
 # the drawing, so it is left out of the comparison
 proc without_specify {text} {
@@ -57,6 +53,10 @@ proc without_specify {text} {
     return $text
 }
 
+# The SABL gates are redrawn by the rebuilt check of signoff run, so this
+# test compares the views of the three cells drawn here only.  The device
+# cells beside them are left out: Magic numbers their ports by what the
+# session loaded before, and make cells loads the SABL gates too.
 proc differing_drawn {committed drawn cells} {
     set result {}
     foreach name [view_files $drawn] {

@@ -23,7 +23,8 @@ ROOT    = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file
 DECK    = os.path.join(os.path.dirname(os.path.abspath(__file__)), "inv_delay.sp")
 LIBERTY = os.path.join("views", "lib", "oddrail_typ.lib")
 NETLIST = os.path.join("build", "extracted", "hv_inv_x1.spice")
-OSDI    = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
+KIT     = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+OSDI    = os.path.join(KIT, "osdi")
 MODELS  = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 CELL   = "hv_inv_x1"
@@ -344,13 +345,13 @@ def read_deck_parameters(path):
     return parameters
 
 
-def parse_log(text, path):
+def parse_log(text, path, names=DECK_FIGURES):
     errors = [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
     if errors:
         raise CheckError(f"{path}: ngspice reported: " + " | ".join(errors[:5]))
 
     figures = {}
-    for name in DECK_FIGURES:
+    for name in names:
         found = re.findall(rf"^{name}\s*=\s*({NUMBER})(?:\s|$)", text, re.MULTILINE)
         if len(found) != 1:
             state = "missing" if not found else f"given {len(found)} times"
@@ -359,7 +360,9 @@ def parse_log(text, path):
     return figures
 
 
-def run_deck(root, deck, ngspice):
+# The run folder's .spiceinit puts the project root and the kit's model
+# folder on the sourcepath, so decks name both relative to them
+def run_deck(root, deck, ngspice, names=DECK_FIGURES):
     executable = shutil.which(ngspice)
     if not executable:
         raise CheckError(f"ngspice not found as '{ngspice}'")
@@ -371,7 +374,7 @@ def run_deck(root, deck, ngspice):
 
     with tempfile.TemporaryDirectory(prefix="char_check.") as folder:
         lines = ["set num_threads=1", "set ng_nomodcheck",
-                 f"setcs sourcepath = ( $sourcepath {root} )"]
+                 f"setcs sourcepath = ( $sourcepath {root} {os.path.join(KIT, 'models')} )"]
         lines += [f"osdi {os.path.join(OSDI, model)}" for model in MODELS]
         with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
             handle.write("\n".join(lines) + "\n")
@@ -386,7 +389,7 @@ def run_deck(root, deck, ngspice):
         if result.returncode != 0:
             tail = " | ".join(log.strip().splitlines()[-5:])
             raise CheckError(f"{deck}: ngspice exited with {result.returncode}: {tail}")
-        return parse_log(log, deck)
+        return parse_log(log, deck, names)
 
 
 # ------------------------------------------------------------------------------

@@ -3,7 +3,7 @@ hv_inv_x1 delay and cycle energy at one typ grid point
 *  inv_delay.sp    hv_inv_x1 delays and cycle energy, hand-written
 * ==============================================================================
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 
 * Found through the sourcepath, which the run folder's .spiceinit extends
 * with the project root.

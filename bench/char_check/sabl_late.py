@@ -6,17 +6,14 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 
 sys.path.insert(0, HERE)
 
-from check import CheckError, grid_position, parse_number, parse_spice_value, read_liberty, read_table
+from check import CheckError, grid_position, parse_spice_value, read_liberty, read_table, run_deck
 
 CELL = "sabl_and2_x1"
 PIN = "Y"
@@ -26,20 +23,11 @@ TABLE = "cell_rise"
 RELATIVE_LIMIT = 0.05
 FLOOR_NS = 0.002
 SENSE_FRACTION = 0.10
-TIMEOUT_S = 600
-
-OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
-SPICEINIT = (
-    "set num_threads=1\n"
-    "set ng_nomodcheck\n"
-    + "".join(f"osdi {OSDI}/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
-)
 
 MEASURES = ["delay_1", "delay_2", "y_start_1", "y_start_2",
             "y_end_1", "y_end_2", "yn_peak_1", "yn_peak_2"]
 
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
-MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 TIME_UNITS = {"1ns": 1.0, "1ps": 1e-3}
 LOAD_UNITS = {"pf": 1.0, "ff": 1e-3}
 
@@ -86,9 +74,11 @@ def deck_settings(path):
             elif line.lower().startswith(".include"):
                 includes.append(line.split(None, 1)[1].strip())
 
+    # ngspice looks beside the deck first, then on the sourcepath
     for include in includes:
-        target = include if os.path.isabs(include) else os.path.join(os.path.dirname(path), include)
-        if not os.path.isfile(target):
+        places = [include] if os.path.isabs(include) else \
+            [os.path.join(os.path.dirname(path), include), os.path.join(ROOT, include)]
+        if not any(os.path.isfile(place) for place in places):
             raise CheckError(f"{path}: .include {include}: no such file")
 
     settings = {}
@@ -99,38 +89,6 @@ def deck_settings(path):
     if settings["vdd"] <= 0:
         raise CheckError(f"{path}: .param vdd must be positive")
     return settings
-
-
-def run_deck(path):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CheckError("ngspice: not found on PATH")
-
-    with tempfile.TemporaryDirectory(prefix="sabl_late_") as folder:
-        with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
-            handle.write(SPICEINIT)
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        try:
-            result = subprocess.run([ngspice, "-b", os.path.abspath(path)], cwd=folder, env=environment,
-                                    capture_output=True, text=True, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise CheckError(f"{path}: ngspice ran past {TIMEOUT_S} s") from None
-
-    errors = [line.strip() for line in result.stderr.splitlines() if line.strip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        detail = "; ".join(errors) or result.stderr.strip()[-400:] or result.stdout.strip()[-400:]
-        raise CheckError(f"{path}: ngspice exited with {result.returncode}: {detail}")
-
-    measures = {}
-    for line in result.stdout.splitlines():
-        match = MEASURE_LINE.match(line)
-        if match and match.group(1).lower() in MEASURES:
-            name = match.group(1).lower()
-            measures[name] = parse_number(match.group(2), f"{path}: measure {name}")
-    missing = [name for name in MEASURES if name not in measures]
-    if missing:
-        raise CheckError(f"{path}: measure {', '.join(missing)} missing from the ngspice output")
-    return measures
 
 
 # ------------------------------------------------------------------------------
@@ -179,7 +137,7 @@ def check(liberty_path, deck_path):
     if liberty_ns <= 0:
         raise CheckError(f"{liberty_path}: {item}: value {liberty_ns:g} at ({row}, {column}) is not positive")
 
-    measures = run_deck(deck_path)
+    measures = run_deck(ROOT, os.path.abspath(deck_path), "ngspice", MEASURES)
     first_ns = measures["delay_1"] * 1e9
     second_ns = measures["delay_2"] * 1e9
     result = compare(liberty_ns, first_ns, second_ns)

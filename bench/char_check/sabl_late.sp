@@ -3,8 +3,8 @@ Late A rail into sabl_and2_x1, A to Y over two cycles
 *  sabl_late.sp    Late A rail to Y delay of sabl_and2_x1
 * ==============================================================================
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.include ../../build/extracted/sabl_and2_x1.spice
+.lib cornerMOShv.lib mos_tt
+.include build/extracted/sabl_and2_x1.spice
 .temp 25
 .option method=gear reltol=1e-4
 

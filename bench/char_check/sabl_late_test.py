@@ -286,7 +286,7 @@ class RunTest(Folder):
         with mock.patch.dict(os.environ, {"PATH": empty}):
             code, _, errors = self.run_main()
         self.assertEqual(code, 1)
-        self.assertIn("ngspice: not found", errors)
+        self.assertIn("ngspice not found", errors)
 
     def test_missing_include(self):
         os.remove(os.path.join(self.folder, "cell.spice"))
