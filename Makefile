@@ -35,21 +35,28 @@ cells: setup
 	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
 
 # Further functions of the synthesis study, one Magic a cell; a cell that
-# can't be drawn is listed in build/extra/misses and the rest go on
+# can't be drawn is listed in build/extra/misses with its reason and the
+# rest go on.  A name without a recipe stops the target before drawing.
 extra: setup
+	@for cell in $(EXTRA_CELLS); do test -f cells/$$cell.tcl || \
+		{ echo "make extra: EXTRA_CELLS names $$cell, but there is no recipe cells/$$cell.tcl"; exit 1; }; done
 	rm -rf $(EXTRA)
 	mkdir -p $(EXTRA)/logs
 	printf '%s\n' $(EXTRA_CELLS) | xargs -P $(JOBS) -I{} sh -c \
 		'OD_CELLS={} OD_VIEWS=$(EXTRA)/views OD_BUILD=$(EXTRA) $(MAGIC) oddrail.tcl </dev/null \
 		> $(EXTRA)/logs/{}.log 2>&1 || echo {} >> $(EXTRA)/misses'
-	@grep -h 'od: synth' $(EXTRA)/logs/*.log
-	@if [ -s $(EXTRA)/misses ]; then echo "make extra: not drawn: $$(cat $(EXTRA)/misses)"; fi
+	@grep -h 'od: synth' $(EXTRA)/logs/*.log || true
+	@if [ -s $(EXTRA)/misses ]; then for cell in $$(cat $(EXTRA)/misses); do \
+		echo "make extra: not drawn: $$cell: $$(grep -h '^oddrail.tcl: ' $(EXTRA)/logs/$$cell.log | tail -n 1 | cut -c 14-)"; done; fi
 
-# Renew the committed views from a fresh drawing and characterisation
+# Renew the committed views from a fresh drawing and characterisation; the
+# new views are copied beside the old ones before they take their place
 views: cells
 	$(MAKE) lib LIB_VIEWS=$(REBUILT)
+	rm -rf views.new
+	cp -r $(REBUILT) views.new
 	rm -rf views
-	cp -r $(REBUILT) views
+	mv views.new views
 
 # ------------------------------------------------------------------------------
 #  Liberty
@@ -94,6 +101,14 @@ block: $(CELL_GDS)
 		--top oddrail_block --out $(BLOCK)/6_final.gds --lef $(TECH_LEF) \
 		$(foreach lef,$(wildcard views/lef/*.lef),--lef $(lef)) \
 		$(foreach cell,$(CELLS),--gds build/gds/$(cell).gds)
+	cd $(BLOCK) && BLOCK_OUT=$(CURDIR)/$(BLOCK) openroad -no_init -exit $(CURDIR)/block/pairs.tcl > rcx.log 2>&1 || \
+		{ tail -n 20 rcx.log; echo "make block: OpenRCX failed, see $(BLOCK)/rcx.log"; exit 1; }
+	python3 block/pairs.py --netlist block/oddrail_block.v --spef $(BLOCK)/6_final.spef > $(BLOCK)/pairs.txt
+	@cat $(BLOCK)/pairs.txt
+	python3 block/pairs_estimate.py --netlist block/oddrail_block.v --def $(BLOCK)/6_final.def \
+		--spef $(BLOCK)/6_final.spef --lef $(TECH_LEF) > $(BLOCK)/pairs_estimate.txt || \
+		{ cat $(BLOCK)/pairs_estimate.txt; echo "make block: LEF estimate of the pair ground caps failed"; exit 1; }
+	@cat $(BLOCK)/pairs_estimate.txt
 
 # ------------------------------------------------------------------------------
 #  Pictures
@@ -110,12 +125,14 @@ pictures: cells
 #  Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# JOBS bounds the Magic processes that the suites start
 test: setup
 	python3 -m unittest discover -s tests -p 'balance_test.py'
+	python3 -m unittest discover -s tests -p 'pairs_test.py'
 	python3 -m unittest discover -s bench/char_check -p '*_test.py'
 	python3 -m unittest discover -s scripts -p 'timing_table_test.py'
 	$(MAGIC) bench/balance/wire_check.tcl </dev/null
-	$(MAGIC) tests/all.tcl </dev/null
+	JOBS=$(JOBS) $(MAGIC) tests/all.tcl </dev/null
 
 # Each mutant of tests/mutants is planted in a copy, where make test must fail
 mutants: setup

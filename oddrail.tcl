@@ -14,9 +14,18 @@ package require od
 
 # With OD_CELLS set, draw those cells from their recipes, write their views
 # and quit.  OD_TECH and OD_DECK redirect the rule files, OD_VIEWS and
-# OD_BUILD the output folders.
+# OD_BUILD the output folders.  Every name is checked before anything is
+# drawn, and an error of od prints its message alone.
 if {[info exists env(OD_CELLS)]} {
     try {
+        if {[llength $env(OD_CELLS)] == 0} {
+            od::fail "OD_CELLS is empty"
+        }
+        foreach od_cell $env(OD_CELLS) {
+            if {![file exists [file join $od_root cells $od_cell.tcl]]} {
+                od::fail "OD_CELLS names $od_cell, but there is no recipe cells/$od_cell.tcl"
+            }
+        }
         set options {}
         if {[info exists env(OD_TECH)]} { lappend options -tech $env(OD_TECH) }
         if {[info exists env(OD_DECK)]} { lappend options -deck $env(OD_DECK) }
@@ -28,7 +37,11 @@ if {[info exists env(OD_CELLS)]} {
             od::views $od_cell
             puts "od: drew $od_cell"
         }
+    } trap {OD} {message} {
+        puts stderr "oddrail.tcl: $message"
+        exit 1
     } on error {message} {
+        puts stderr "oddrail.tcl: $message"
         puts stderr $::errorInfo
         exit 1
     }

@@ -36,6 +36,66 @@ proc od_test::draw {cells views build {settings {}}} {
     }
 }
 
+# Run JOBS, a list of {key command log settings}, at most JOBS (the
+# environment variable, default every core) at a time.  Each command is a
+# list for open |, and its standard output and error go to log.  It starts
+# with no OD_ variable of the caller's, and with the environment variables
+# of the dict settings.  Returns a dict of key to exit status.
+proc od_test::parallel {jobs} {
+    variable running
+    variable status
+    global env
+    set limit [expr {[info exists env(JOBS)] && [string is integer -strict $env(JOBS)] && $env(JOBS) > 0 ?
+        $env(JOBS) : [exec nproc]}]
+    set running [dict create]
+    set status [dict create]
+    set queue $jobs
+    while {[llength $queue] > 0 || [dict size $running] > 0} {
+        while {[llength $queue] > 0 && [dict size $running] < $limit} {
+            set queue [lassign $queue job]
+            lassign $job key command log settings
+            set touched [lsort -unique [concat [array names env OD_*] [dict keys $settings]]]
+            set saved [array get env]
+            try {
+                foreach name [array names env OD_*] {
+                    unset env($name)
+                }
+                dict for {name value} $settings {
+                    set env($name) $value
+                }
+                set pipe [open |[concat $command [list 2>@1]] r]
+            } finally {
+                foreach name $touched {
+                    unset -nocomplain env($name)
+                    if {[dict exists $saved $name]} {
+                        set env($name) [dict get $saved $name]
+                    }
+                }
+            }
+            set handle [open $log w]
+            dict set running $key [list $pipe $handle]
+            chan copy $pipe $handle -command [list od_test::finished $key]
+        }
+        vwait od_test::running
+    }
+    return $status
+}
+
+proc od_test::finished {key args} {
+    variable running
+    variable status
+    lassign [dict get $running $key] pipe handle
+    close $handle
+    fconfigure $pipe -blocking 1
+    set code 0
+    if {[catch {close $pipe} message options]} {
+        set code [expr {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" ?
+            [lindex [dict get $options -errorcode] 2] : 1}]
+    }
+    dict set status $key $code
+    dict unset running $key
+}
+
 proc od_test::scratch {name} {
     set folder [file join [tcltest::temporaryDirectory] od_${name}_[pid]]
     file delete -force $folder

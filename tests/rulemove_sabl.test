@@ -51,62 +51,27 @@ proc rulemove_sabl::widen {folder width} {
     return [list [file join $folder ihp-sg13g2.tech] $deck]
 }
 
-# Draw every cell of every set at once, one Magic a cell, so the four
-# drawings take the time of one.  Each set is a name and a dict of more
-# environment variables; a Magic that fails leaves its log for the tests.
+# Draw every cell of every set, one Magic a cell and JOBS at a time.  Each
+# set is a name and a dict of more environment variables; a Magic that
+# fails leaves its log for the tests.
 proc rulemove_sabl::draw_all {sets} {
     variable folder
     variable cells
-    variable pending
     global env
     set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set script [file join $od_test::root oddrail.tcl]
-
-    # Launch
-    set saved [array get env OD_*]
-    set pipes [dict create]
-    set pending [dict create]
-    try {
-        foreach {name settings} $sets {
-            foreach cell $cells {
-                set build [file join $folder $name $cell build]
-                file mkdir $build
-                foreach key [array names env OD_*] {
-                    unset env($key)
-                }
-                set env(OD_CELLS) $cell
-                set env(OD_VIEWS) [file join $folder $name $cell views]
-                set env(OD_BUILD) $build
-                dict for {key value} $settings {
-                    set env($key) $value
-                }
-                set pipe [open |[list magic -dnull -noconsole -rcfile $rc $script </dev/null 2>@1] r]
-                set log [open [file join $build draw.out] w]
-                dict set pipes $name/$cell $pipe
-                dict set pending $name/$cell 1
-                chan copy $pipe $log -command [list rulemove_sabl::copied $name/$cell $log]
-            }
+    set jobs {}
+    foreach {name settings} $sets {
+        foreach cell $cells {
+            set build [file join $folder $name $cell build]
+            file mkdir $build
+            set environment [dict merge [dict create OD_CELLS $cell \
+                OD_VIEWS [file join $folder $name $cell views] OD_BUILD $build] $settings]
+            lappend jobs [list $name/$cell [list magic -dnull -noconsole -rcfile $rc $script </dev/null] \
+                [file join $build draw.out] $environment]
         }
-    } finally {
-        foreach key [array names env OD_*] {
-            unset env($key)
-        }
-        array set env $saved
     }
-
-    # Wait
-    while {[dict size $pending] > 0} {
-        vwait rulemove_sabl::pending
-    }
-    dict for {key pipe} $pipes {
-        catch {close $pipe}
-    }
-}
-
-proc rulemove_sabl::copied {key log args} {
-    variable pending
-    close $log
-    dict unset pending $key
+    od_test::parallel $jobs
 }
 
 proc rulemove_sabl::log {name cell} {

@@ -36,7 +36,9 @@ namespace eval od {
 #  Output folders
 # ------------------------------------------------------------------------------
 
-# Views go to OD_VIEWS (default views/), built files to OD_BUILD (default build/)
+# Built files go to OD_BUILD (default build/) and views to OD_VIEWS (default
+# build/views), so a session never writes over the committed views unless
+# OD_VIEWS names them; make views renews them
 proc od::folder {variable default args} {
     variable root
     global env
@@ -51,6 +53,10 @@ proc od::folder {variable default args} {
 }
 
 proc od::view_path {args} {
+    global env
+    if {![info exists env(OD_VIEWS)] || $env(OD_VIEWS) eq {}} {
+        return [od::build_path views {*}$args]
+    }
     return [od::folder OD_VIEWS views {*}$args]
 }
 
@@ -71,12 +77,49 @@ proc od::read_text {file} {
 
 # Magic writes the save time into the header and every use line, so a rebuilt
 # .mag would never equal the committed one.  Every timestamp is set to 0.
-proc od::zero_timestamps {file} {
-    set text [od::read_text $file]
+proc od::zero_timestamps {text} {
     regsub -all -line {^timestamp [0-9]+$} $text {timestamp 0} text
-    set handle [open $file w]
-    puts -nonewline $handle $text
-    close $handle
+    return $text
+}
+
+# The checkpaint of a cell and the port numbers of a generated device
+# depend on what the session drew and extracted before (the generator
+# counts ports across the session), so a device saved after a SABL gate
+# differed from one saved after hv_inv_x1 alone.  The checkpaint is kept
+# as its bounding box, and the ports of a device are numbered in the
+# order of its labels.
+proc od::settle_mag {file text} {
+    set lines [split $text \n]
+    set start [lsearch -exact $lines "<< checkpaint >>"]
+    if {$start >= 0} {
+        set end [expr {$start + 1}]
+        set box {}
+        while {$end < [llength $lines] && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} \
+                [lindex $lines $end] -> x1 y1 x2 y2]} {
+            if {$box eq {}} {
+                set box [list $x1 $y1 $x2 $y2]
+            } else {
+                lassign $box bx1 by1 bx2 by2
+                set box [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] \
+                    [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
+            }
+            incr end
+        }
+        if {$box eq {}} {
+            od::fail "$file: the checkpaint section holds no rect"
+        }
+        set lines [lreplace $lines [expr {$start + 1}] [expr {$end - 1}] "rect [join $box]"]
+    }
+    if {[regexp -line {^string gencell } $text]} {
+        set number 0
+        set lines [lmap line $lines {
+            if {[regexp {^port \d+ (.*)$} $line -> rest]} {
+                set line "port [incr number] $rest"
+            }
+            set line
+        }]
+    }
+    return [join $lines \n]
 }
 
 # Magic 8.3 saves a mask hint as a bare name without its boxes, and that reads
@@ -109,10 +152,13 @@ proc od::write_mag {cell folder} {
             if {![file exists $file]} {
                 od::fail "Magic saved no $name.mag in $folder"
             }
-            od::zero_timestamps $file
-            if {[regexp -line {^string MASKHINTS_} [od::read_text $file]]} {
+            set text [od::settle_mag $file [od::zero_timestamps [od::read_text $file]]]
+            if {[regexp -line {^string MASKHINTS_} $text]} {
                 od::fail "$file still holds a MASKHINTS property after od::drop_hints"
             }
+            set handle [open $file w]
+            puts -nonewline $handle $text
+            close $handle
         }
     } finally {
         cd $here
@@ -129,6 +175,48 @@ proc od::write_gds {cell file} {
         od::fail "Magic wrote no GDS for $cell to $file"
     }
     return $file
+}
+
+# ------------------------------------------------------------------------------
+#  Model
+# ------------------------------------------------------------------------------
+
+# make lib adds a specify block to each model.  A model written again keeps
+# the block of the model it replaces where the two are the same without it,
+# and drops it where the function or the pins changed, since the delays
+# then belong to another cell.
+proc od::keep_specify {old new} {
+    if {![file exists $old]} {
+        return
+    }
+    set lines [split [od::read_text $old] \n]
+    set first [lsearch -regexp $lines {^\s*specify\s*$}]
+    if {$first < 0} {
+        return
+    }
+    set last [lsearch -start $first -regexp $lines {^\s*endspecify\s*$}]
+    if {$last < 0} {
+        od::fail "$old: specify has no endspecify"
+    }
+    set block [lrange $lines $first $last]
+    set rest [lreplace $lines $first $last]
+    if {[string trim [lindex $rest $first-1]] eq {}} {
+        set rest [lreplace $rest $first-1 $first-1]
+    }
+    set text [od::read_text $new]
+    if {[join $rest \n] ne $text} {
+        puts "od: the model $new differs from $old, so the specify block of\
+            $old is not kept; make lib writes it again"
+        return
+    }
+    set lines [split $text \n]
+    set end [lsearch -regexp $lines {^endmodule\s*$}]
+    if {$end < 0} {
+        od::fail "$new: no endmodule"
+    }
+    set handle [open $new w]
+    puts -nonewline $handle [join [linsert $lines $end {} {*}$block] \n]
+    close $handle
 }
 
 # ------------------------------------------------------------------------------
@@ -369,12 +457,18 @@ proc od::lef_match {pattern text} {
 # through a temporary file in its own folder.
 proc od::views {cell} {
     variable drawn
+    variable failed
     variable view_kinds
 
+    if {[dict exists $failed $cell]} {
+        od::fail "cell $cell was not drawn: [dict get $failed $cell]; od::views\
+            writes none of its views"
+    }
     if {$cell ni $drawn} {
         od::fail "cell $cell was not drawn in this session (od::begin never ran\
             for it), so od::views writes none of its views"
     }
+    od::switch_check $cell
 
     set root [od::view_path]
     file mkdir $root
@@ -390,6 +484,7 @@ proc od::views {cell} {
         od::write_mag $cell [file join $stage mag]
         od::write_spice $cell [file join $stage spice $cell.spice]
         od::write_verilog $cell [file join $stage verilog $cell.v]
+        od::keep_specify [od::view_path verilog $cell.v] [file join $stage verilog $cell.v]
         od::write_lef $cell [file join $stage lef $cell.lef]
         # The fat LEF refuses pin pairs off two adjacent Metal2 tracks
         set pairs [dict get [od::net $cell] pairs]

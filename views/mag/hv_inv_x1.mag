@@ -3,8 +3,7 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -2040 -1570 2424 3078
-rect -2000 -2032 2384 -1570
+rect -2040 -2032 2424 3078
 << nwell >>
 rect 0 420 384 1078
 << poly >>

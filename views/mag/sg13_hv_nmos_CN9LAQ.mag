@@ -28,9 +28,9 @@ rect 57 -86 67 86
 rect 99 -86 109 86
 << labels >>
 rlabel hvndiffc -83 0 -83 0 0 D
-port 103 nsew
+port 1 nsew
 rlabel hvndiffc 83 0 83 0 0 S
-port 104 nsew
+port 2 nsew
 << properties >>
 string gencell sg13_hv_nmos
 string library sg13g2

@@ -28,9 +28,9 @@ rect 57 -36 67 36
 rect 99 -36 109 36
 << labels >>
 rlabel hvndiffc -83 0 -83 0 0 D
-port 7 nsew
+port 1 nsew
 rlabel hvndiffc 83 0 83 0 0 S
-port 8 nsew
+port 2 nsew
 << properties >>
 string gencell sg13_hv_nmos
 string library sg13g2

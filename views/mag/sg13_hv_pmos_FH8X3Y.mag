@@ -29,9 +29,9 @@ rect 26 -18 31 18
 rect 47 -18 52 18
 << labels >>
 rlabel hvpdiffc -39 0 -39 0 0 D
-port 15 nsew
+port 1 nsew
 rlabel hvpdiffc 39 0 39 0 0 S
-port 16 nsew
+port 2 nsew
 << properties >>
 string gencell sg13_hv_pmos
 string library sg13g2

@@ -29,9 +29,9 @@ rect 26 -43 31 43
 rect 47 -43 52 43
 << labels >>
 rlabel hvpdiffc -39 0 -39 0 0 D
-port 31 nsew
+port 1 nsew
 rlabel hvpdiffc 39 0 39 0 0 S
-port 32 nsew
+port 2 nsew
 << properties >>
 string gencell sg13_hv_pmos
 string library sg13g2

@@ -29,9 +29,9 @@ rect 26 -93 31 93
 rect 47 -93 52 93
 << labels >>
 rlabel hvpdiffc -39 0 -39 0 0 D
-port 21 nsew
+port 1 nsew
 rlabel hvpdiffc 39 0 39 0 0 S
-port 22 nsew
+port 2 nsew
 << properties >>
 string gencell sg13_hv_pmos
 string library sg13g2
