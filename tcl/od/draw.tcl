@@ -5,6 +5,10 @@
 namespace eval od {
     variable cell {}
     variable drawn {}
+    # Cells whose drawing failed, with the reason, and the name that
+    # od::synth has already checked for the call in progress
+    variable failed {}
+    variable approved {}
     variable width 0.0
     variable device_cache {}
     variable generators {
@@ -34,19 +38,106 @@ proc od::rect {layer x1 y1 x2 y2} {
 }
 
 # ------------------------------------------------------------------------------
+#  Cell names
+# ------------------------------------------------------------------------------
+
+# A name is refused when it is malformed or names a cell of the kit's
+# standard cell library.  The name of a library cell (a recipe in cells/ or
+# a committed layout view) is taken only from that cell's own recipe, from
+# a call equal to the one its recipe makes, or with REPLACE set.  CALL is
+# the call as a list with every option given.
+proc od::check_name {name {replace 0} {call {}}} {
+    variable root
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        od::fail "cell name \"$name\" is refused: a name starts with a lower-case\
+            letter and holds only lower-case letters, digits and underscores"
+    }
+    set kit [od::kit_cells]
+    if {$name in [dict get $kit cells]} {
+        od::fail "cell name $name is refused: it names a cell of the kit's standard\
+            cell library ([dict get $kit file])"
+    }
+
+    set recipe [file join $root cells $name.tcl]
+    set view [file join $root views mag $name.mag]
+    if {![file exists $recipe] && ![file exists $view]} {
+        return
+    }
+    if {$replace} {
+        return
+    }
+    set script [info script]
+    if {$script ne {} && [file normalize $script] eq [file normalize $recipe]} {
+        return
+    }
+    if {$call ne {} && [file exists $recipe] && $call in [od::recipe_calls $recipe]} {
+        return
+    }
+    set source [expr {[file exists $recipe] ? "recipe cells/$name.tcl" : "committed view views/mag/$name.mag"}]
+    od::fail "cell name $name is refused: it names a cell of the library ($source),\
+        and this call is not the one its recipe makes; source the recipe, choose\
+        another name, or give -replace 1 to draw another cell under this name"
+}
+
+# Names of the cells of the kit's standard cell library, from its LEF
+proc od::kit_cells {} {
+    variable kit_cells
+    if {[info exists kit_cells]} {
+        return $kit_cells
+    }
+    set file [file join [file dirname [od::tech_lef]] sg13g2_stdcell.lef]
+    if {![file readable $file]} {
+        od::fail "the kit's standard cell LEF $file can't be read, so cell names can't be checked"
+    }
+    set cells [lmap {line name} [regexp -all -inline -line {^MACRO\s+(\S+)\s*$} [od::read_text $file]] {
+        set name
+    }]
+    if {[llength $cells] == 0} {
+        od::fail "the kit's standard cell LEF $file holds no MACRO"
+    }
+    set kit_cells [dict create file $file cells $cells]
+    return $kit_cells
+}
+
+# Every od::synth call of a recipe, in the form of od::sabl_call
+proc od::recipe_calls {recipe} {
+    set calls {}
+    set command {}
+    foreach line [split [od::read_text $recipe] \n] {
+        append command $line \n
+        if {![info complete $command]} continue
+        regsub -all {\\\n\s*} [string trim $command] " " words
+        set command {}
+        if {[catch {lrange $words 0 end} words] || [lindex $words 0] ne "od::synth"} continue
+        if {[lindex $words 1] eq "sabl" && [llength $words] % 2 == 0} {
+            lappend calls [od::sabl_call [lrange $words 2 end]]
+        }
+    }
+    return $calls
+}
+
+# ------------------------------------------------------------------------------
 #  Cell frame
 # ------------------------------------------------------------------------------
 
 proc od::begin {name sites} {
     variable cell
     variable drawn
+    variable failed
     variable width
 
     set cell $name
     if {$name ni $drawn} {
         lappend drawn $name
     }
+    dict unset failed $name
     set width [od::sites $sites]
+
+    # A cell drawn before in this session, or left by a failed attempt,
+    # starts empty
+    if {[cellname list exists $name] ne "0"} {
+        cellname delete $name -noprompt
+    }
     cellname create $name
     load $name
     select top cell
@@ -219,12 +310,20 @@ proc od::probe {def} {
 # Generated layout cell of device NAME of the network
 proc od::device_cell {name} {
     variable cell
-    variable generators
     set device [dict get [od::net $cell devices] $name]
-    set type [dict get $device type]
+    return [od::gencell [dict get $device type] [dict get $device w] [dict get $device l]]
+}
+
+# Layout cell of one device from the kit's generator, at the kit's least
+# length unless L is given
+proc od::gencell {type width {length {}}} {
+    variable generators
+    variable length_rules
+    if {$length eq {}} {
+        set length [od::rule [dict get $length_rules $type]]
+    }
     return [magic::gencell_makecell [dict get $generators $type] \
-        w [dict get $device w] l [dict get $device l] nf 1 m 1 \
-        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 guard 0]
+        w $width l $length nf 1 m 1 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 guard 0]
 }
 
 # Geometry of device NAME about its channel centre, before it is placed

@@ -21,6 +21,10 @@ namespace eval od {
 
 proc od::network {cell args} {
     variable networks
+    variable approved
+    if {$cell ne $approved} {
+        od::check_name $cell
+    }
     set net [dict create ports {} inputs {} outputs {} supplies {} \
         function {} devices {} about {} pairs {}]
     foreach {option value} $args {

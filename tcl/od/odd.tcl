@@ -76,18 +76,18 @@ proc od::odd_count {ast order} {
     return [dict get [od::odd_build $ast $order] devices]
 }
 
-# Orders are tried in lexicographic order, so the first of equal counts wins
-proc od::odd_best_order {ast} {
-    set best {}
-    set fewest {}
+# Every order of the inputs, fewest devices first; lsort is stable, so
+# orders of equal count keep their lexicographic order
+proc od::odd_ranked_orders {ast} {
+    set ranked {}
     foreach order [od::odd_orders [od::expr_inputs $ast]] {
-        set devices [od::odd_count $ast $order]
-        if {$fewest eq {} || $devices < $fewest} {
-            set best $order
-            set fewest $devices
-        }
+        lappend ranked [list [od::odd_count $ast $order] $order]
     }
-    return $best
+    return [lmap entry [lsort -integer -index 0 $ranked] {lindex $entry 1}]
+}
+
+proc od::odd_best_order {ast} {
+    return [lindex [od::odd_ranked_orders $ast] 0]
 }
 
 proc od::odd_orders {inputs} {

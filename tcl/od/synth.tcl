@@ -16,6 +16,7 @@ namespace eval od {
         internal    0.5
     }
     variable sabl {}
+    variable sabl_defaults {-fn {} -name {} -wn 1.0 -precharge single -order {} -replace 0}
 }
 
 # ------------------------------------------------------------------------------
@@ -24,14 +25,19 @@ namespace eval od {
 
 proc od::synth {style args} {
     switch -- $style {
-        sabl    { return [od::synth_sabl {*}$args] }
-        default { od::fail "od::synth: unknown style $style (known: sabl)" }
+        sabl          { return [od::synth_sabl {*}$args] }
+        static - rpfl { od::fail "od::synth: the style $style is planned but not built yet (built: sabl)" }
+        default       { od::fail "od::synth: unknown style $style (built: sabl; planned: static, rpfl)" }
     }
 }
 
 proc od::synth_sabl {args} {
-    set usage "usage: od::synth sabl -fn EXPR -name CELL ?-wn UM? ?-precharge single|dual? ?-order {X Y ...}?"
-    set options [dict create -fn {} -name {} -wn 1.0 -precharge single -order {}]
+    variable failed
+    variable drawn
+    variable sabl_defaults
+    set usage "usage: od::synth sabl -fn EXPR -name CELL ?-wn UM? ?-precharge single|dual?\
+        ?-order {X Y ...}? ?-replace 0|1?"
+    set options $sabl_defaults
     if {[llength $args] % 2 != 0} {
         od::fail $usage
     }
@@ -41,9 +47,35 @@ proc od::synth_sabl {args} {
         }
         dict set options $option $value
     }
+    set name [dict get $options -name]
+    if {$name eq {}} {
+        od::fail "od::synth sabl: -name is empty; give the cell name, for example -name sabl_and2_x1"
+    }
+    set replace [dict get $options -replace]
+    if {![string is boolean -strict $replace]} {
+        od::fail "od::synth sabl: -replace $replace is neither 0 nor 1"
+    }
+    od::check_name $name $replace [od::sabl_call $options]
+
+    # A call that fails once the name is taken leaves no drawn cell of that
+    # name behind, and od::views then names the reason
+    try {
+        set od::approved $name
+        od::sabl_draw $options
+    } trap {OD} {message} {
+        set drawn [lsearch -all -inline -exact -not $drawn $name]
+        dict set failed $name "its od::synth failed ([string range $message 4 end])"
+        od::fail [string range $message 4 end]
+    } finally {
+        set od::approved {}
+    }
+    return $name
+}
+
+proc od::sabl_draw {options} {
     dict with options {}
-    if {${-fn} eq {} || ${-name} eq {}} {
-        od::fail $usage
+    if {[string trim ${-fn}] eq {}} {
+        od::fail "od::synth sabl: -fn is empty; give the function, for example -fn {A&B}"
     }
     if {![string is double -strict ${-wn}] || ${-wn} <= 0} {
         od::fail "od::synth sabl: -wn ${-wn} is no positive width in um"
@@ -51,20 +83,152 @@ proc od::synth_sabl {args} {
     if {${-precharge} ni {single dual}} {
         od::fail "od::synth sabl: -precharge ${-precharge} is neither single nor dual"
     }
+    od::sabl_width_check ${-wn} ${-precharge}
 
     set started [::tcl::clock::milliseconds]
     set tree [od::expr_check ${-fn}]
-    set diagram [od::odd_build $tree ${-order}]
-    set problems [od::odd_check [od::odd_network $diagram]]
-    if {[llength $problems] > 0} {
-        od::fail "od::synth sabl ${-name}: the DPDN of ${-fn} is unsound: [join $problems {; }]"
+    if {[llength ${-order}] > 0} {
+        od::odd_order_check $tree ${-order}
+        set orders [list ${-order}]
+    } else {
+        set orders [od::odd_ranked_orders $tree]
     }
 
-    od::sabl_network ${-name} ${-fn} $tree $diagram ${-wn} ${-precharge}
-    od::sabl_layout ${-name} $diagram ${-precharge}
-    set seconds [expr {([::tcl::clock::milliseconds] - $started) / 1000.0}]
-    puts [format "od: synth sabl %s took %.1f s" ${-name} $seconds]
-    return ${-name}
+    # Each order in turn, until one draws
+    set tried {}
+    foreach order $orders {
+        set diagram [od::odd_build $tree $order]
+        set problems [od::odd_check [od::odd_network $diagram]]
+        if {[llength $problems] > 0} {
+            od::fail "od::synth sabl ${-name}: the DPDN of ${-fn} is unsound: [join $problems {; }]"
+        }
+        od::sabl_network ${-name} ${-fn} $tree $diagram ${-wn} ${-precharge}
+        od::switch_check ${-name}
+        try {
+            od::sabl_layout ${-name} $diagram ${-precharge}
+        } trap {OD} {message} {
+            lappend tried "order {$order}: [string range $message 4 end]"
+            continue
+        }
+        set seconds [expr {([::tcl::clock::milliseconds] - $started) / 1000.0}]
+        set note [expr {[llength $tried] > 0 ? ", in order {$order} after [llength $tried] that failed" : ""}]
+        puts [format "od: synth sabl %s took %.1f s%s" ${-name} $seconds $note]
+        return
+    }
+    od::fail "od::synth sabl ${-name}: no input order of ${-fn} draws; tried, fewest\
+        devices first: [join $tried {; }]"
+}
+
+# A call with every option given and -wn as a number, so that two calls
+# that draw the same gate compare equal
+proc od::sabl_call {options} {
+    variable sabl_defaults
+    set options [dict merge $sabl_defaults $options]
+    set wn [dict get $options -wn]
+    if {[string is double -strict $wn]} {
+        dict set options -wn [expr {double($wn)}]
+    }
+    return [list od::synth sabl {*}$options]
+}
+
+# ------------------------------------------------------------------------------
+#  Device widths
+# ------------------------------------------------------------------------------
+
+# Every device of the gate needs a source and drain strip that holds a
+# Via1 with its V1.c1 endcap, and must fit its band of the row.  The kit's
+# generator draws no device narrower than its own minimum, so the strips
+# are measured on generated devices.
+proc od::sabl_width_check {wn precharge} {
+    variable sabl_ratios
+    set groups [dict create nmos {dpdn sense_n bridge footer inverter_n} \
+        pmos {sense_p precharge inverter_p}]
+    if {$precharge eq "dual"} {
+        dict lappend groups pmos internal
+    }
+    set end [expr {[od::rule V1.a] / 2.0 + [od::rule V1.c1]}]
+
+    # Largest -wn whose every device fits its band
+    set largest {}
+    set over {}
+    dict for {type ratios} $groups {
+        set band [expr {$type eq "nmos" ? [od::tpl n_top] - [od::tpl n_bottom] : [od::tpl p_top] - [od::tpl p_bottom]}]
+        foreach ratio $ratios {
+            set fit [expr {floor($band / [dict get $sabl_ratios $ratio] / 0.005 + 1e-6) * 0.005}]
+            while {[od::sabl_width $ratio $fit] > $band + 1e-6} {
+                set fit [expr {$fit - 0.005}]
+            }
+            set largest [expr {$largest eq {} ? $fit : min($largest, $fit)}]
+            if {$over eq {} && [od::sabl_width $ratio $wn] > $band + 1e-6} {
+                set over [list $ratio [od::sabl_width $ratio $wn] $band]
+            }
+        }
+    }
+    if {$over ne {}} {
+        lassign $over ratio width band
+        od::fail "od::synth sabl: -wn $wn um is above what the row allows: the $ratio device\
+            would be $width um wide, and its band is [format %.3f $band] um; the largest -wn\
+            that fits is [format %.3f $largest] um"
+    }
+
+    # Strips of every device
+    set least {}
+    dict for {type ratios} $groups {
+        foreach ratio $ratios {
+            set width [od::sabl_width $ratio $wn]
+            if {[od::strip_height $type $width] < 2 * $end - 1e-6} {
+                lappend least $type $ratio $width
+            }
+        }
+    }
+    if {$least eq {}} {
+        return
+    }
+
+    # Smallest -wn whose every device holds a via
+    set smallest 0.0
+    set by_type [dict create]
+    foreach {type ratio width} $least {
+        if {![dict exists $by_type $type]} {
+            dict set by_type $type [od::least_width $type [expr {2 * $end}]]
+        }
+        set narrowest [dict get $by_type $type]
+        # sabl_width rounds to the grid, so the search starts below the quotient
+        set candidate [od::on_grid [expr {$narrowest / [dict get $sabl_ratios $ratio] - 0.01}]]
+        while {[od::sabl_width $ratio $candidate] < $narrowest - 1e-6} {
+            set candidate [od::on_grid [expr {$candidate + 0.005}]]
+        }
+        set smallest [expr {max($smallest, $candidate)}]
+    }
+    lassign $least type ratio width
+    od::fail "od::synth sabl: -wn $wn um is below what the rules allow: the $ratio device\
+        would be $width um wide, and its source and drain strips can't hold a Via1 with\
+        its V1.c1 endcap ([format %.3f [expr {2 * $end}]] um); the smallest -wn that draws\
+        is [format %.3f $smallest] um"
+}
+
+# Height of the source strip of a generated device of width W
+proc od::strip_height {type width} {
+    lassign [dict get [od::probe [od::gencell $type $width]] S] x1 y1 x2 y2
+    return [expr {$y2 - $y1}]
+}
+
+# Narrowest width on the 5 nm grid whose strip is at least HEIGHT
+proc od::least_width {type height} {
+    set low 0
+    set high 400
+    if {[od::strip_height $type [expr {$high * 0.005}]] < $height - 1e-6} {
+        od::fail "no $type up to [expr {$high * 0.005}] um holds a strip of $height um"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[od::strip_height $type [expr {$middle * 0.005}]] < $height - 1e-6} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [od::on_grid [expr {$high * 0.005}]]
 }
 
 # ------------------------------------------------------------------------------
