@@ -372,6 +372,302 @@ test char-5.3 {a library of one cell has balanced braces} -body {
         [regexp -line {cell_leakage_power : (\S+);} $text -> leakage] $leakage
 } -result {1 1 1 1 1 1.5}
 
+# Liberty read-back
+namespace eval char_test {
+    variable timing_groups {delay_rise cell_rise slew_rise rise_transition delay_fall cell_fall slew_fall fall_transition}
+    variable power_groups  {energy_rise rise_power energy_fall fall_power}
+}
+
+# Tables whose digits name their arc, quantity, row and column: 3.201 ns is
+# arc 3, the second quantity, row 0, column 1
+proc char_test::coded_tables {arcs number} {
+    set tables {}
+    foreach arc $arcs {
+        set quantities {delay_rise slew_rise delay_fall slew_fall energy_rise energy_fall}
+        if {[dict get $arc kind] eq "late"} {
+            set quantities {delay_rise slew_rise}
+        }
+        set table [dict create]
+        set q 0
+        foreach quantity $quantities {
+            incr q
+            set unit [expr {[string match energy_* $quantity] ? 1e-12 : 1e-9}]
+            set rows {}
+            foreach i {0 1} {
+                set row {}
+                foreach j {0 1} {
+                    lappend row [expr {($number + $q / 10.0 + $i / 100.0 + $j / 1000.0) * $unit}]
+                }
+                lappend rows $row
+            }
+            dict set table $quantity $rows
+        }
+        lappend tables $table
+        incr number
+    }
+    return $tables
+}
+
+# The inverter and the SABL AND, 9 arcs numbered across both cells
+proc char_test::readback_cells {} {
+    set cells [dict create]
+    set number 1
+    foreach {name model netlist} {
+        hv_inv_x1    hv_inv_x1.v       char_hv_inv_x1.spice
+        sabl_and2_x1 char_sabl_and2.v  char_sabl_and2.spice
+    } {
+        set description [odchar::cell_describe $name [file join $::cases $model] [file join $::cases $netlist]]
+        set arcs [odchar::cell_arcs $description]
+        set pins [dict create]
+        foreach pin [dict get $description inputs] {
+            dict set pins $pin {rise 2e-15 fall 2.2e-15}
+        }
+        dict set cells $name [dict create description $description area 5.4432 \
+            leakage {{{A 0} 1e-12} {{A 1} 2e-12}} pins $pins slews {1e-10 4e-10} loads {1e-15 8e-15} \
+            arcs $arcs tables [coded_tables $arcs $number]]
+        incr number [llength $arcs]
+    }
+    return $cells
+}
+
+proc char_test::readback_text {cells} {
+    set path [file join $::char_dir readback.lib]
+    odchar::liberty_write $path [odchar::corner typ] $cells
+    return [od_test::read_file $path]
+}
+
+# Written text with the single match of a pattern replaced
+proc char_test::variant {text pattern replacement} {
+    if {[regsub -all $pattern $text $replacement text] != 1} {
+        error "the library holds no single match of $pattern"
+    }
+    return $text
+}
+
+# Timing and internal_power groups of a library text, each a dict of cell,
+# pin, kind, related_pin, timing_sense, timing_type and the rows of its
+# tables by group name; a line of any other form fails
+proc char_test::liberty_records {text} {
+    set records {}
+    set stack {}
+    set comment 0
+    set reading 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$comment || [string match {/\**} $line]} {
+            set comment [expr {![string match {*\*/} $line]}]
+            continue
+        }
+        if {$line eq {}} continue
+
+        # Rows of a values attribute
+        if {$reading} {
+            if {$line eq ");"} {
+                set reading 0
+            } elseif {[regexp {^"([^"]*)",? \\$} $line -> printed]} {
+                set row {}
+                foreach value [split $printed ,] {
+                    set value [string trim $value]
+                    if {![string is double -strict $value]} {
+                        error "line $number: '$value' is not a number"
+                    }
+                    lappend row $value
+                }
+                lappend rows $row
+            } else {
+                error "line $number: can't parse '$line' in a values attribute"
+            }
+            continue
+        }
+
+        # Groups
+        if {[regexp {^(\w+) \(([^()]*)\) \{$} $line -> kind name]} {
+            if {$kind in {timing internal_power}} {
+                set record [dict create cell [lindex [lsearch -inline -index 0 $stack cell] 1] \
+                    pin [lindex [lsearch -inline -index 0 $stack pin] 1] kind $kind \
+                    related_pin {} timing_sense {} timing_type {} tables {}]
+            }
+            lappend stack [list $kind $name]
+            set rows {}
+            continue
+        }
+        if {$line eq "\}"} {
+            if {$stack eq {}} {
+                error "line $number: a brace closes no group"
+            }
+            set kind [lindex $stack end 0]
+            set stack [lrange $stack 0 end-1]
+            if {$kind in {timing internal_power}} {
+                lappend records $record
+            } elseif {[lindex $stack end 0] in {timing internal_power}} {
+                if {[dict exists $record tables $kind]} {
+                    error "line $number: a second $kind group"
+                }
+                dict set record tables $kind $rows
+            }
+            continue
+        }
+
+        # Attributes
+        if {[regexp {^values \( \\$} $line]} {
+            set reading 1
+            continue
+        }
+        if {[regexp {^(\w+) : (.*);$} $line -> key value]} {
+            if {[lindex $stack end 0] in {timing internal_power} && $key in {related_pin timing_sense timing_type}} {
+                dict set record $key [string trim $value \"]
+            }
+            continue
+        }
+        if {[regexp {^\w+ \(.*\);$} $line]} continue
+        error "line $number: can't parse '$line'"
+    }
+    if {$stack ne {}} {
+        error "the library ends inside [llength $stack] groups"
+    }
+    return $records
+}
+
+# The one group of a kind for an arc
+proc char_test::arc_record {records cell output pin kind where} {
+    set found {}
+    foreach record $records {
+        if {[dict get $record cell] eq $cell && [dict get $record pin] eq $output &&
+                [dict get $record related_pin] eq $pin && [dict get $record kind] eq $kind} {
+            lappend found $record
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$where: [llength $found] $kind groups, not 1"
+    }
+    return [lindex $found 0]
+}
+
+# Printing keeps five digits, so a value may differ from its table by a
+# part in 10^4
+proc char_test::compare_tables {where record table pairs unit} {
+    foreach group [dict keys [dict get $record tables]] {
+        if {$group ni [dict values $pairs]} {
+            error "$where: an unknown $group group"
+        }
+    }
+    foreach {quantity group} $pairs {
+        set written [dict exists $record tables $group]
+        if {![dict exists $table $quantity]} {
+            if {$written} {
+                error "$where: a $group group without a $quantity table"
+            }
+            continue
+        }
+        if {!$written} {
+            error "$where: no $group group"
+        }
+        set rows [dict get $record tables $group]
+        set given [dict get $table $quantity]
+        if {[llength $rows] != [llength $given]} {
+            error "$where: $group has [llength $rows] rows, not [llength $given]"
+        }
+        set number 0
+        foreach row $rows given_row $given {
+            incr number
+            set expected {}
+            foreach value $given_row {
+                lappend expected [format %.5g [expr {$value / $unit}]]
+            }
+            set same [expr {[llength $row] == [llength $expected]}]
+            foreach value $row value_expected $expected {
+                if {$same && abs($value - $value_expected) > 1e-4 * abs($value_expected)} {
+                    set same 0
+                }
+            }
+            if {!$same} {
+                error "$where: $group row $number reads $row, not $expected"
+            }
+        }
+    }
+}
+
+# Every arc's groups and tables against the entry it was written from; a
+# missing, extra or differing group fails.  Returns the arcs in short form
+# with the groups read
+proc char_test::readback {text cells} {
+    variable timing_groups
+    variable power_groups
+    set records [liberty_records $text]
+    set summary {}
+    dict for {cell entry} $cells {
+        set expected 0
+        foreach arc [dict get $entry arcs] table [dict get $entry tables] {
+            set pin [dict get $arc pin]
+            set output [dict get $arc output]
+            set where "$cell $output from $pin"
+            set timing [arc_record $records $cell $output $pin timing $where]
+            foreach {key value} [list timing_sense [dict get $arc sense] timing_type combinational] {
+                if {[dict get $timing $key] ne $value} {
+                    error "$where: $key [dict get $timing $key], not $value"
+                }
+            }
+            compare_tables $where $timing $table $timing_groups 1e-9
+            incr expected
+            set power {}
+            if {[dict exists $table energy_rise]} {
+                set record [arc_record $records $cell $output $pin internal_power $where]
+                compare_tables $where $record $table $power_groups 1e-12
+                set power [dict keys [dict get $record tables]]
+                incr expected
+            }
+            lappend summary [list $cell $pin $output [dict get $timing timing_sense] \
+                [dict keys [dict get $timing tables]] $power]
+        }
+
+        # Groups of no arc
+        set related 0
+        foreach record $records {
+            if {[dict get $record cell] eq $cell && [dict get $record related_pin] ne {}} {
+                incr related
+            }
+        }
+        if {$related != $expected} {
+            error "$cell: $related groups with a related_pin, not $expected"
+        }
+    }
+    return $summary
+}
+
+test char-5.4 {every arc's tables read back from their own groups} -body {
+    set cells [char_test::readback_cells]
+    char_test::readback [char_test::readback_text $cells] $cells
+} -result [list \
+    {hv_inv_x1 A Y negative_unate {cell_rise rise_transition cell_fall fall_transition} {rise_power fall_power}} \
+    {sabl_and2_x1 CLK Y positive_unate {cell_rise rise_transition cell_fall fall_transition} {rise_power fall_power}} \
+    {sabl_and2_x1 A Y positive_unate {cell_rise rise_transition} {}} \
+    {sabl_and2_x1 B Y positive_unate {cell_rise rise_transition} {}} \
+    {sabl_and2_x1 CLK Y_N positive_unate {cell_rise rise_transition cell_fall fall_transition} {rise_power fall_power}} \
+    {sabl_and2_x1 A Y_N positive_unate {cell_rise rise_transition} {}} \
+    {sabl_and2_x1 A_N Y_N positive_unate {cell_rise rise_transition} {}} \
+    {sabl_and2_x1 B Y_N positive_unate {cell_rise rise_transition} {}} \
+    {sabl_and2_x1 B_N Y_N positive_unate {cell_rise rise_transition} {}}]
+
+test char-5.5 {a read-back without one arc's cell_fall group fails} -body {
+    set cells [char_test::readback_cells]
+    char_test::readback [char_test::variant [char_test::readback_text $cells] \
+        {\n *cell_fall \(delay_sabl_and2_x1\) \{[^\}]*"2\.3, 2\.301[^\}]*\}} {}] $cells
+} -returnCodes error -result {sabl_and2_x1 Y from CLK: no cell_fall group}
+
+test char-5.6 {a garbled table value fails the read-back} -body {
+    set cells [char_test::readback_cells]
+    char_test::readback [char_test::variant [char_test::readback_text $cells] \
+        {"3\.1, 3\.101"} {"3.1, 3.1x1"}] $cells
+} -returnCodes error -match glob -result {line *: '3.1x1' is not a number}
+
+test char-5.7 {a value off by one in its last digit fails the read-back} -body {
+    set cells [char_test::readback_cells]
+    char_test::readback [char_test::variant [char_test::readback_text $cells] \
+        {"3\.1, 3\.101"} {"3.1, 3.102"}] $cells
+} -returnCodes error -result {sabl_and2_x1 Y from A: cell_rise row 1 reads 3.1 3.102, not 3.1 3.101}
+
 # ------------------------------------------------------------------------------
 #  Cell description and arcs
 # ------------------------------------------------------------------------------
@@ -541,6 +837,107 @@ test char-8.2 {the slow corner} -body {
 test char-8.3 {an unknown corner fails} -body {
     odchar::corner fast
 } -returnCodes error -result {odchar: unknown corner 'fast' (known: typ slow)}
+
+# ------------------------------------------------------------------------------
+#  Grid tables
+# ------------------------------------------------------------------------------
+
+# Stage values of the CLK to Y_N arc by quantity, slew and side state:
+# delays and transitions in ns, supply charges in pC
+namespace eval char_test {
+    variable grid_slews  {1.2e-10 2.4e-10}
+    variable clock_slew  1.8e-10
+    variable grid_second {
+        delay_rise  {{0.30 0.33 0.31} {0.42 0.40 0.41}}
+        slew_rise   {{0.20 0.21 0.22} {0.26 0.25 0.24}}
+        delay_fall  {{0.36 0.35 0.37} {0.45 0.47 0.46}}
+        slew_fall   {{0.23 0.22 0.21} {0.27 0.28 0.29}}
+        energy_rise {{0.10 0.11 0.12} {0.15 0.14 0.13}}
+        energy_fall {{0.04 0.05 0.06} {0.09 0.08 0.07}}
+    }
+    variable grid_first {
+        delay_rise  {{0.32 0.34 0.29} {0.39 0.38 0.40}}
+        delay_fall  {{0.34 0.33 0.36} {0.48 0.44 0.45}}
+    }
+}
+
+proc char_test::grid_entry {} {
+    variable grid_slews
+    set arcs [odchar::cell_arcs [odchar::cell_describe sabl_and2_x1 \
+        [file join $::cases char_sabl_and2.v] [file join $::cases char_sabl_and2.spice]]]
+    return [dict create corner [odchar::corner typ] slews $grid_slews loads {1e-14} \
+        leakage {{{CLK 0} 0.5e-6} {{CLK 1} 1.5e-6}} arcs [list [arc $arcs CLK Y_N]]]
+}
+
+# Grid stage results of the entry's arc, one deck a slew
+proc char_test::grid_results {entry} {
+    variable clock_slew
+    variable grid_second
+    variable grid_first
+    set loads [dict get $entry loads]
+    set results [dict create]
+    set slew_number 0
+    foreach slew [dict get $entry slews] {
+        set points [odchar::arc_points [dict get $entry arcs] [list $slew] $loads [lindex $loads 0] $clock_slew]
+        set values [dict create]
+        foreach point $points {
+            set id [dict get $point id]
+            set side [expr {($id - 1) / [llength $loads]}]
+            foreach {cycle table} [list {} $grid_second { first} $grid_first] {
+                dict for {quantity rows} $table {
+                    set unit [expr {[string match energy_* $quantity] ? 1e-12 : 1e-9}]
+                    dict set values $id $quantity$cycle [expr {[lindex $rows $slew_number $side] * $unit}]
+                }
+            }
+        }
+        dict set results [list typ sabl_and2_x1 0 $slew_number] [dict create points $points values $values]
+        incr slew_number
+    }
+    return $results
+}
+
+proc char_test::in_unit {rows unit} {
+    set printed {}
+    foreach row $rows {
+        set values {}
+        foreach value $row {
+            lappend values [format %.4g [expr {$value / $unit}]]
+        }
+        lappend printed $values
+    }
+    return $printed
+}
+
+# Hand calculation at typ, 3.3 V, with leakage states of 0.5 and 1.5 uW and
+# a 10 fF load, whose C V^2 is 0.1089 pJ.  A half period is 3 ns and three
+# ramps of the slower of slew and the 0.18 ns clock slew, a ramp being the
+# slew over 0.6: 3.9 ns at the 0.12 ns slew, 4.2 ns at 0.24 ns.  The
+# charges of the three side states average to their middle one.
+#
+#   0.12 ns  rise  0.11 pC x 3.3 V - 1 uW x 3.9 ns - 0.1089 pJ  =  0.2502 pJ
+#            fall  0.05 pC x 3.3 V - 1 uW x 3.9 ns              =  0.1611 pJ
+#   0.24 ns  rise  0.14 pC x 3.3 V - 1 uW x 4.2 ns - 0.1089 pJ  =  0.3489 pJ
+#            fall  0.08 pC x 3.3 V - 1 uW x 4.2 ns              =  0.2598 pJ
+test char-9.1 {energy is the charge at VDD less leakage and, on a rise, C V^2} -body {
+    set entry [char_test::grid_entry]
+    set tables [lindex [odchar::grid_tables $entry [char_test::grid_results $entry] typ sabl_and2_x1] 0]
+    list [char_test::in_unit [dict get $tables energy_rise] 1e-12] \
+        [char_test::in_unit [dict get $tables energy_fall] 1e-12]
+} -result {{0.2502 0.3489} {0.1611 0.2598}}
+
+test char-9.2 {delay and transition tables hold the slowest side state and cycle} -body {
+    set entry [char_test::grid_entry]
+    set tables [lindex [odchar::grid_tables $entry [char_test::grid_results $entry] typ sabl_and2_x1] 0]
+    lmap quantity {delay_rise slew_rise delay_fall slew_fall} {
+        char_test::in_unit [dict get $tables $quantity] 1e-9
+    }
+} -result {{0.34 0.42} {0.22 0.26} {0.37 0.48} {0.23 0.29}}
+
+test char-9.3 {a slew without its stage result fails} -body {
+    set entry [char_test::grid_entry]
+    odchar::grid_tables $entry [dict remove [char_test::grid_results $entry] {typ sabl_and2_x1 0 1}] \
+        typ sabl_and2_x1
+} -returnCodes error -result {key "typ sabl_and2_x1 0 1" not known in dictionary}
 
 file delete -force $char_dir
 cleanupTests
