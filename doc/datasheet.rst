@@ -341,14 +341,21 @@ rises.
 
 ``od::views`` writes the views of a cell into a temporary folder and renames
 them into place once all of them are written, and refuses a cell that was not
-drawn in the same session. The following table lists the view files.
+drawn in the same session or whose ``od::synth`` failed. It writes under
+``build/views/`` unless ``OD_VIEWS`` names another folder, and only ``make
+views`` renews the committed views. A generated device is saved with its ports
+numbered in the order of its labels and every layout with its checkpaint as one
+box, since Magic numbers device ports across a session and splits the
+checkpaint after a DRC check. A device view therefore does not depend on what
+the session drew before. The following table lists the view files.
 
 ================================  ===========  ===================================
 File                              Committed    Contents
 ================================  ===========  ===================================
 ``views/mag/CELL.mag``            yes          layout, with the generated device
-                                               cells beside it and every
-                                               timestamp set to 0
+                                               cells beside it, every
+                                               timestamp set to 0 and the
+                                               checkpaint kept as one box
 ``views/spice/CELL.spice``        yes          schematic from the transistor
                                                network, device terminals in the
                                                order drain, gate, source, bulk
@@ -361,7 +368,10 @@ File                              Committed    Contents
                                                pin pair one pin
 ``views/lef/oddrail_site.lef``    yes          the ``oddrail_hv`` site
 ``views/verilog/CELL.v``          yes          functional model, with a specify
-                                               block from the typical tables
+                                               block from the typical tables;
+                                               a model written again keeps
+                                               the block while its pins and
+                                               function are unchanged
 ``views/lib/oddrail_CORNER.lib``  yes          Liberty of each corner, written
                                                by ``make lib``
 ``build/gds/CELL.gds``            no           GDS with the mask hints, the file
@@ -425,6 +435,33 @@ Via1 access points, hv_inv_x1          A 3, Y 9, in each orientation (R0, MX)
 Via2 access points, SABL gates         3 or 4 a pin (sabl_and2_x1 in R0,
                                        sabl_xor2_x1 in MX)
 =====================================  ========================================
+
+``make block`` then extracts the routed block with OpenRCX and the kit
+platform's ``rcx_patterns.rules`` (corner X, the platform's defaults) and
+writes the capacitance of every dual-rail pair of the netlist to
+``build/block/pairs.txt``. Each figure is the SPEF total of the net, ground and
+coupling, without pin capacitance, which the SPEF does not hold. The pairs are
+routed as plain nets, so they are far from the 5 percent limit of a routed
+pair, and the row stays in ``signoff/pending``. The following table gives the
+figures of the ``make block`` of 2026-12-20 on the cells of commit 091fb92.
+
+===================  ==========  ==========  ==========
+Pair                 C(X)        C(X_N)      Mismatch
+===================  ==========  ==========  ==========
+a, a_n               5.051 fF    1.211 fF    76.02 %
+b, b_n               7.505 fF    2.877 fF    61.67 %
+and_y, and_y_n       4.014 fF    4.271 fF    6.03 %
+q, q_n               3.516 fF    3.242 fF    7.79 %
+===================  ==========  ==========  ==========
+
+The input pairs differ in the netlist as well: a and b reach three cell
+inputs each, a_n one and b_n two. As a second estimate, ``block/pairs_estimate.py``
+takes each pair net's routed length on each layer from the DEF, multiplies it
+by the technology LEF's ground capacitance of a minimum-width wire (0.0930,
+0.0920 and 0.0918 fF/um on Metal2 to Metal4) and compares the sum with the
+SPEF's ground capacitance. The eight nets gave ratios of 0.82 to 1.10, and
+``make block`` fails outside 0.7 to 1.4, which a factor of 2 in either
+direction would leave.
 
 The SABL gates keep their Metal2 and Metal3 one Metal2 spacing and one via
 pad away from the rail lines. The supply straps drop via stacks onto the

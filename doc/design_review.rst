@@ -467,3 +467,98 @@ taken through ``signoff run`` and the second simulations of ``make libcheck``.
      - None yet. Runs are split by arc and slew, which was the cheapest
        split tried, and each carries the time steps of one ramp.
      - ``make lib`` prints its CPU and wall minutes.
+
+6. Repairs after use
+====================
+
+The cases below were found when the landed work was used as a new user
+would use it, and when realistic slips were planted in copies of the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 6.1
+     - The interactive session of the README changed three committed files.
+       The model of hv_inv_x1 lost its specify block, and two device views
+       got other port numbers and a split checkpaint, because Magic numbers
+       the ports of generated devices across a session and splits a
+       checkpaint after a DRC check. The SABL session did the same to
+       sabl_xor2_x1 and four device views.
+     - high
+     - ``od::views`` writes under ``build/views/`` unless ``OD_VIEWS`` names
+       another folder, and only ``make views`` renews ``views/``. Device
+       ports are numbered in label order and every checkpaint is kept as one
+       box. A model written again keeps its specify block while its pins and
+       function are unchanged.
+     - ``session-1.2``, ``session-1.3`` (both README sessions, verbatim, in a
+       scratch clone), ``session-1.6`` (the inverter session over the
+       committed views), ``views-5.1`` to ``views-7.7``.
+   * - 6.2
+     - ``od::synth sabl -fn {A|B} -name hv_inv_x1`` replaced the committed
+       inverter, and ``-name sg13g2_inv_1`` was accepted as well.
+     - high
+     - A name is a lower-case letter followed by lower-case letters, digits
+       and underscores. A name of the kit's standard cell library is
+       refused, and so is the name of a library cell unless the call comes
+       from its recipe, equals the call its recipe makes or gives
+       ``-replace 1``. The check runs before anything is drawn.
+     - ``usage-1.1`` to ``usage-1.16``.
+   * - 6.3
+     - Bad input gave bare messages or none: ``-wn 0.1`` reported a terminal
+       that reaches no router row, ``od::views`` after a failed ``od::synth``
+       reported an unsound pin pair, a name with a space was refused only by
+       ``od::views``, the planned styles were unknown, an empty ``-fn`` gave
+       the usage text, ``make extra`` and a batch run on a name without a
+       recipe gave no reason or a traceback, and ``JOBS=1 make test`` ran
+       four Magic processes at once.
+     - medium
+     - Each names its problem. The width check measures the contact strips
+       of generated devices, since the kit's generator draws no hv device
+       narrower than 0.3 um whatever width it is given, and gives the
+       smallest -wn that draws (0.845 um) or the largest that fits
+       (1.025 um). The suites start their Magic processes through one pool
+       that ``JOBS`` bounds.
+     - ``usage-2.1`` to ``usage-3.6``, ``usage-4.4``, ``usage-4.8``,
+       ``usage-5.1`` (a gate drawn at the smallest -wn), ``session-2.1`` to
+       ``session-3.3``.
+   * - 6.4
+     - The router's failure ended two of six three-input functions of a
+       review, and both drew with another input order given by hand.
+     - medium
+     - Without ``-order``, ``od::synth`` tries every input order, fewest
+       devices first and ties in lexicographic order, and its message names
+       each order tried with its failure.
+     - ``usage-4.1`` to ``usage-4.7``; ``make extra`` (Section 4 of the
+       datasheet).
+   * - 6.5
+     - Three planted bugs passed every suite that loads their code: one arc
+       of the Liberty with cell_rise and cell_fall swapped, the internal
+       energy halved, and Y and Y_N swapped in the SABL network.
+     - high
+     - The Liberty is read back with unequal values for every arc, the
+       energy arithmetic is set against a hand value, and every network is
+       checked at switch level against its function, in ``od::synth`` and
+       in ``od::views``. The bridge, whose gate is a supply, counts as a
+       weak device.
+     - ``char-5.4`` to ``char-5.7``, ``char-9.1`` to ``char-9.3``,
+       ``switch-1.1`` to ``switch-4.9``; ``make mutants`` catches 7 of 7.
+   * - 6.6
+     - A second ``od::synth`` of one name in a session drew over what the
+       first had left, since ``od::begin`` loaded the existing cell.
+     - medium
+     - ``od::begin`` deletes a cell of that name before it creates it.
+     - ``usage-4.7``.
+   * - 6.7
+     - The pending row of the routed pair mismatch said that the block holds
+       no dual-rail pair, while it routes four as plain nets.
+     - low
+     - ``make block`` extracts the block with OpenRCX and prints every
+       pair's mismatch, and the row gives the figures. The pairs stay far
+       over the limit until the fat-wire routing exists.
+     - ``make block`` (``build/block/pairs.txt``), ``tests/pairs_test.py``.

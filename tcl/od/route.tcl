@@ -1,5 +1,5 @@
 # ==============================================================================
-#  route.tcl    Grid router for Metal1 and Metal2 inside a cell
+#  route.tcl    Grid router for Metal1 to Metal3 inside a cell
 # ==============================================================================
 
 namespace eval od::route {

@@ -30,7 +30,7 @@ the tests.
 | Command | What it does |
 |---|---|
 | `make cells` | draws every cell of the library from its recipe: GDS in `build/gds/`, views in `build/rebuilt/views/` |
-| `make test` | runs the balance bench tests and the Metal1 wire check, then the tcltest suites inside Magic; the closing line reads `N passed, N failed` |
+| `make test` | runs the Python tests of the benches and the block's pair measurement and the Metal1 wire check, then the tcltest suites inside Magic; the closing line reads `N passed, N failed` |
 
 The other targets are listed in the following table.
 
@@ -38,16 +38,21 @@ The other targets are listed in the following table.
 |---|---|
 | `make lib` | extracts each cell with `signoff extract`, characterises it at `CORNERS` (default `typ slow`) with ngspice and writes `views/lib/oddrail_CORNER.lib` and the specify blocks of the Verilog models (`LIB_VIEWS=DIR` writes under another views folder); it prints its CPU and wall minutes |
 | `make views` | draws and characterises afresh and copies the new views over the committed ones in `views/` |
-| `make block` | places and routes `block/oddrail_block.v` in OpenROAD on the GDS that `make cells` last wrote (drawing the cells first where no GDS is there) and merges the routed DEF with the cell GDS into `build/block/6_final.gds` |
+| `make block` | places and routes `block/oddrail_block.v` in OpenROAD on the GDS that `make cells` last wrote (drawing the cells first where no GDS is there), merges the routed DEF with the cell GDS into `build/block/6_final.gds`, extracts the routed block with OpenRCX and prints the capacitance mismatch of every dual-rail pair in `build/block/pairs.txt` |
 | `make mutants` | plants each deliberate test bug of `tests/mutants/` in a copy of the tree, where `make test` on the suites that the patch names in its `Suites:` line must fail (`OD_SUITES` selects suites for `make test`) |
-| `make extra` | draws the further functions of the synthesis study (`EXTRA_CELLS`) into `build/extra/`, one Magic a cell, and lists any that can't be drawn in `build/extra/misses`; `signoff/synth_extra.toml` judges them |
+| `make extra` | draws the further functions of the synthesis study (`EXTRA_CELLS`) into `build/extra/`, one Magic a cell, and lists any that can't be drawn in `build/extra/misses` and prints the reason of each; `signoff/synth_extra.toml` judges them |
 | `make pictures` | renders every cell's GDS to `build/pictures/CELL.png` with the kit's layer colours and a scale bar |
 | `make signoff` | builds the block and runs the sign-off |
 
 `PYTHON_EXE` names a Python with the `klayout` module (default
 `/opt/eda/bin/python3`), under which the GDS probe of the tests and the block
 merge run. `JOBS` sets the threads of the router, the ngspice workers of
-`make lib` and the runs of `make mutants` (default: all cores).
+`make lib`, the Magic processes that the suites of `make test` start and the
+runs of `make mutants` (default: all cores).
+
+A test named in `tests/misses` is a failing case that stays in the suites.
+It is run and reported as a listed miss, and does not fail `make test` or CI.
+A listed miss that passes fails `make test` until its line is removed.
 
 ## 2. Sign-off
 
@@ -61,7 +66,8 @@ limits and must not be edited.
 
 ## 3. Interactive session
 
-A cell can be drawn and inspected in a Magic session of its own.
+A cell can be drawn and inspected in a Magic session of its own. The session
+below draws the inverter from its recipe.
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
     % source oddrail.tcl
@@ -70,22 +76,66 @@ A cell can be drawn and inspected in a Magic session of its own.
     % source cells/hv_inv_x1.tcl
     % od::views hv_inv_x1
 
-`od::rules load` reads the kit's Magic DRC section and KLayout rule table,
-`od::template hv12` sets up the row from them and the kit's technology LEF, and
-the recipe draws the cell. `od::views` writes the `.mag`, SPICE, LEF and Verilog
-views (to `views/`, or to `OD_VIEWS`) and the GDS (to `build/gds/`, or under
-`OD_BUILD`), each through a temporary file, and refuses a cell that was not
-drawn in the same session. Note that a GDS is only true when `od` wrote it:
-Magic keeps the ThickGateOx and pSD mask hints only in the session that set
-them, so a cell loaded from its `.mag` and written by a plain `gds write` lacks
-them. `od::load_cell` sets them again.
+`od::rules load` reads the kit's Magic DRC section and KLayout rule table, and
+`od::template hv12` sets up the row from them and the kit's technology LEF.
+`od::rules load` takes `-kit NAME` (a kit folder under `PDK_ROOT`, default
+`ihp-sg13g2`), `-tech FILE` (the Magic tech file) and `-deck FILE` (the
+KLayout rule table), and `od::rules check` lists the rules on which the two
+files disagree. The recipe draws the cell, and `od::views` checks the network
+at switch level against its function and writes the `.mag`, SPICE, LEF and
+Verilog views to `build/views/` (or to `OD_VIEWS`) and the GDS to `build/gds/`
+(or under `OD_BUILD`), each through a temporary file. It refuses a cell that
+was not drawn in the same session, and names the reason where `od::synth`
+failed. A session therefore leaves the committed views in `views/` as they
+are. Only `make views` renews them, and a model written over one that holds a
+specify block keeps the block while its pins and function are unchanged. Note
+that a GDS is only true when `od` wrote it: Magic keeps the ThickGateOx and
+pSD mask hints only in the session that set them, so a cell loaded from its
+`.mag` and written by a plain `gds write` lacks them. `od::load_cell` sets them
+again.
 
-A SABL gate is drawn from its function alone, for example
-`od::synth sabl -fn {A^B} -name sabl_xor2_x1 -precharge dual`. The expression
-takes `&`, `|`, `^`, `!` and parentheses over single-letter inputs, with
-Verilog's precedence, and at most three inputs; `-order` sets the input order
-of the decision diagram and `-wn` the DPDN width in um. The call prints the
-seconds it took, most of them in the router.
+A SABL gate is drawn from its function alone, as in the session below.
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    % source oddrail.tcl
+    % od::rules load
+    % od::template hv12
+    % od::synth sabl -fn {A^B} -name sabl_xor2_x1 -precharge dual
+    % od::views sabl_xor2_x1
+
+The options of `od::synth sabl` are listed in the following table.
+
+| Option | Meaning |
+|---|---|
+| `-fn EXPR` | the function: `&`, `\|`, `^`, `!` and parentheses over single-letter inputs, with Verilog's precedence, at most three inputs |
+| `-name CELL` | the cell name: a lower-case letter, then lower-case letters, digits and underscores |
+| `-wn UM` | DPDN width in um (default 1.0); the other widths are ratios of it, and a width below what the rules allow or above the row's bands is refused with the smallest or largest that draws |
+| `-precharge single\|dual` | `dual` adds the internal precharge devices |
+| `-order {X Y ...}` | the input order of the decision diagram; without it every order is tried, fewest devices first, until one draws |
+| `-replace 0\|1` | `1` allows the name of a library cell for another gate |
+
+A name of the kit's standard cell library is refused, and so is the name of a
+cell of this library (a recipe in `cells/` or a layout in `views/mag/`)
+unless the call comes from that cell's recipe, is the call that its recipe
+makes, as in the session above, or gives `-replace 1`. The styles `static` and
+`rpfl` are planned and not built yet. The call prints the seconds it took,
+most of them in the router.
+
+A new function becomes a library cell in five steps. Its recipe goes into
+`cells/CELL.tcl` (one `od::synth` call for a SABL gate), the cell is added to
+`CELLS` in the `Makefile` and to `cells` of `signoff/oddrail.toml`, `make views`
+draws and characterises every cell and renews `views/` with the Liberty of
+`make lib`, and the cell is placed in `block/oddrail_block.v` so that
+`make block` routes it. The new views are committed with the recipe.
+
+The following table gives the run times measured on this machine (8 cores,
+wall minutes) in the runs named in Section 6.
+
+| Run | Minutes |
+|---|---|
+| `make cells` (five cells in one Magic) | 2.8 |
+| `make test` | TIMES_TEST |
+| one `od::synth sabl` of a two-input gate | 1.4 |
 
 ## 4. Characterisation
 
