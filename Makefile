@@ -45,7 +45,7 @@ extra: setup
 	printf '%s\n' $(EXTRA_CELLS) | xargs -P $(JOBS) -I{} sh -c \
 		'OD_CELLS={} OD_VIEWS=$(EXTRA)/views OD_BUILD=$(EXTRA) $(MAGIC) oddrail.tcl </dev/null \
 		> $(EXTRA)/logs/{}.log 2>&1 || echo {} >> $(EXTRA)/misses'
-	@grep -h 'od: synth' $(EXTRA)/logs/*.log || true
+	@sed -n '/od: synth/p' $(EXTRA)/logs/*.log
 	@if [ -s $(EXTRA)/misses ]; then for cell in $$(cat $(EXTRA)/misses); do \
 		echo "make extra: not drawn: $$cell: $$(grep -h '^oddrail.tcl: ' $(EXTRA)/logs/$$cell.log | tail -n 1 | cut -c 14-)"; done; fi
 

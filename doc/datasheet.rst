@@ -267,11 +267,27 @@ the output pair mismatch rose from 0.436 % to 13.42 %, which fails the
 balance row as it must.
 
 Four further functions are drawn by ``make extra`` and judged by
-``signoff/synth_extra.toml`` (drc, lvs and logic at typ and slow) in CI. In
-the drawing of the same day, sabl_or2_x1 (A|B) took 80.7 s, sabl_ao21_x1
-(A&B|C) 117.9 s and sabl_xor3_x1 (A^B^C) 144.8 s, and all three pass.
-sabl_oa21_x1 ((A|B)&C) is not drawn, because the router still had 9 nets in
-conflict after its last resort. It stands as a miss in ``signoff/pending``.
+``signoff/synth_extra.toml`` (drc, lvs and logic at typ and slow) in CI.
+Without ``-order``, ``od::synth`` tries the input orders fewest devices first
+until one draws. The following table gives the ``make extra`` of 2026-12-20 on
+commit e1ebb5a, on 8 cores with other runs beside it, after which all four
+passed ``signoff run signoff/synth_extra.toml --only drc,lvs,logic``.
+
+========================  ========  ========================================
+Cell                      Seconds   Input order
+========================  ========  ========================================
+sabl_or2_x1 (A|B)         65.9      {A B}, the first
+sabl_ao21_x1 (A&B|C)      105.9     {A B C}, the first
+sabl_xor3_x1 (A^B^C)      150.2     {A B C}, the first
+sabl_oa21_x1 ((A|B)&C)    1657.8    {C A B}, the fifth; {A B C}, {B A C},
+                                    {A C B} and {B C A} left 7 to 11 nets
+                                    in conflict after 60 rounds
+========================  ========  ========================================
+
+Runs of sabl_oa21_x1 in one order each, made beside it, took 333 to 413 s for
+an order that fails in the router and 236 s for {C A B}, so the study's
+longest cell now takes most of ``make extra``. {C B A}, which is never reached,
+stopped after 137 s on a Metal2 piece of SEN below its minimum area.
 
 3.5 Timing and power
 --------------------

@@ -373,8 +373,9 @@ project, and the runs named in the last column show it fixed or still open.
        layer's width at either end. With the rows of case 4.7 sabl_ao21_x1
        (A&B|C) draws, and sabl_oa21_x1 ((A|B)&C) now stops earlier, with 9
        nets still in conflict after the router's last resort.
-     - ``make extra`` lists it in ``build/extra/misses``; pending rows
-       ``synth_extra:*:sabl_oa21_x1``.
+     - ``make extra`` listed it in ``build/extra/misses``. Since case 6.4,
+       ``od::synth`` tries the other input orders and sabl_oa21_x1 draws in
+       {C A B}; its pending rows are gone.
    * - 4.7
      - The block's supply straps drop via stacks onto the Metal1 rails where
        they cross a row, with a Metal2 pad 0.145 um either side of the rail
@@ -529,13 +530,13 @@ would use it, and when realistic slips were planted in copies of the tree.
        ``session-3.3``.
    * - 6.4
      - The router's failure ended two of six three-input functions of a
-       review, and both drew with another input order given by hand.
+       review, and both drew when another input order was given with ``-order``.
      - medium
      - Without ``-order``, ``od::synth`` tries every input order, fewest
        devices first and ties in lexicographic order, and its message names
        each order tried with its failure.
-     - ``usage-4.1`` to ``usage-4.7``; ``make extra`` (Section 4 of the
-       datasheet).
+     - ``usage-4.1`` to ``usage-4.7``; ``make extra``, in which
+       sabl_oa21_x1 draws in its fifth order (datasheet, Section 3.4).
    * - 6.5
      - Three planted bugs passed every suite that loads their code: one arc
        of the Liberty with cell_rise and cell_fall swapped, the internal
