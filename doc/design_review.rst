@@ -563,3 +563,17 @@ would use it, and when realistic slips were planted in copies of the tree.
        pair's mismatch, and the row gives the figures. The pairs stay far
        over the limit until the fat-wire routing exists.
      - ``make block`` (``build/block/pairs.txt``), ``tests/pairs_test.py``.
+   * - 6.8
+     - Trying every input order made sabl_oa21_x1 the longest step of CI.
+       Four orders fail after 60 rounds of the router, 5.5 to 7 minutes
+       each, before {C A B} draws, so ``make extra`` took 27.8 minutes on
+       six cores and 32.5 on two, against 3 minutes for the synthesis study
+       in the plan's budget. In the CI runs of commit f20f00c the whole job
+       took 30.8 minutes on six cores and 37.8 on two (``taskset -c 2-7``
+       and ``taskset -c 0,1`` at the same time on one machine).
+     - medium
+     - ``.ci/run`` starts ``make extra`` first and runs it beside the other
+       steps. A router that gives up on a hopeless order sooner, or a
+       faster router, is left to the balanced layouts, which rebuild the
+       router's part.
+     - ``.ci/run`` prints the minutes of every step and of ``make extra``.

@@ -109,7 +109,7 @@ The options of `od::synth sabl` are listed in the following table.
 |---|---|
 | `-fn EXPR` | the function: `&`, `\|`, `^`, `!` and parentheses over single-letter inputs, with Verilog's precedence, at most three inputs |
 | `-name CELL` | the cell name: a lower-case letter, then lower-case letters, digits and underscores |
-| `-wn UM` | DPDN width in um (default 1.0); the other widths are ratios of it, and a width below what the rules allow or above the row's bands is refused with the smallest or largest that draws |
+| `-wn UM` | DPDN width in um (default 1.0); the other widths are ratios of it, and a width below what the rules allow or above the row's bands is refused with the smallest that draws or the largest that fits |
 | `-precharge single\|dual` | `dual` adds the internal precharge devices |
 | `-order {X Y ...}` | the input order of the decision diagram; without it every order is tried, fewest devices first, until one draws |
 | `-replace 0\|1` | `1` allows the name of a library cell for another gate |
@@ -121,21 +121,27 @@ makes, as in the session above, or gives `-replace 1`. The styles `static` and
 `rpfl` are planned and not built yet. The call prints the seconds it took,
 most of them in the router.
 
-A new function becomes a library cell in five steps. Its recipe goes into
-`cells/CELL.tcl` (one `od::synth` call for a SABL gate), the cell is added to
-`CELLS` in the `Makefile` and to `cells` of `signoff/oddrail.toml`, `make views`
-draws and characterises every cell and renews `views/` with the Liberty of
-`make lib`, and the cell is placed in `block/oddrail_block.v` so that
-`make block` routes it. The new views are committed with the recipe.
+A new function becomes a library cell as follows.
 
-The following table gives the run times measured on this machine (8 cores,
-wall minutes) in the runs named in Section 6.
+1. Its recipe goes into `cells/CELL.tcl`, one `od::synth` call for a SABL gate.
+2. The cell is added to `CELLS` in the `Makefile` and to `cells` in
+   `signoff/oddrail.toml`.
+3. `make views` draws every cell, runs `make lib` on the new views and
+   renews `views/`, Liberty and specify blocks included.
+4. The cell is placed in `block/oddrail_block.v`, so that `make block` routes
+   it and the routed check of the sign-off sees it.
+5. The recipe and the new views are committed together.
+
+The following table gives wall minutes from the CI run of commit f20f00c on
+six cores of this machine (`taskset -c 2-7`), in which `make extra` ran beside
+the other steps.
 
 | Run | Minutes |
 |---|---|
-| `make cells` (five cells in one Magic) | 2.8 |
-| `make test` | TIMES_TEST |
-| one `od::synth sabl` of a two-input gate | 1.4 |
+| `make cells` (five cells in one Magic) | 2.2 |
+| `make test` | 7.4 |
+| one `od::synth sabl` of a two-input gate | 1.0 to 1.2 |
+| `od::synth sabl` of sabl_oa21_x1, whose fifth input order draws | 27.8 |
 
 ## 4. Characterisation
 
