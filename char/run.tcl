@@ -339,11 +339,14 @@ proc ::odchar::grid_tables {entry results corner_name name} {
     set vdd [dict get $entry corner vdd]
     set slews [dict get $entry slews]
     set loads [dict get $entry loads]
+    if {[llength [dict get $entry leakage]] == 0} {
+        error "odchar: $name at $corner_name has no leakage state"
+    }
     set leakage 0
     foreach state [dict get $entry leakage] {
         set leakage [expr {$leakage + [lindex $state 1]}]
     }
-    set leakage [expr {$leakage / max(1, [llength [dict get $entry leakage]])}]
+    set leakage [expr {$leakage / [llength [dict get $entry leakage]]}]
 
     set tables {}
     set arc_number 0
@@ -352,7 +355,11 @@ proc ::odchar::grid_tables {entry results corner_name name} {
             {delay_rise slew_rise} : {delay_rise slew_rise delay_fall slew_fall energy_rise energy_fall}}]
         set collected [dict create]
         for {set slew_number 0} {$slew_number < [llength $slews]} {incr slew_number} {
-            set result [dict get $results [list $corner_name $name $arc_number $slew_number]]
+            set key [list $corner_name $name $arc_number $slew_number]
+            if {![dict exists $results $key]} {
+                error "odchar: $name at $corner_name: no grid result for arc $arc_number at slew $slew_number"
+            }
+            set result [dict get $results $key]
             foreach point [dict get $result points] {
                 set values [dict get $result values [dict get $point id]]
                 set cell_key [list [lsearch -exact $slews [dict get $point slew]] \

@@ -937,7 +937,14 @@ test char-9.3 {a slew without its stage result fails} -body {
     set entry [char_test::grid_entry]
     odchar::grid_tables $entry [dict remove [char_test::grid_results $entry] {typ sabl_and2_x1 0 1}] \
         typ sabl_and2_x1
-} -returnCodes error -result {key "typ sabl_and2_x1 0 1" not known in dictionary}
+} -returnCodes error -result {odchar: sabl_and2_x1 at typ: no grid result for arc 0 at slew 1}
+
+test char-9.4 {a cell without a leakage state fails} -body {
+    set entry [char_test::grid_entry]
+    set results [char_test::grid_results $entry]
+    dict set entry leakage {}
+    odchar::grid_tables $entry $results typ sabl_and2_x1
+} -returnCodes error -result {odchar: sabl_and2_x1 at typ has no leakage state}
 
 file delete -force $char_dir
 cleanupTests
