@@ -77,7 +77,7 @@ lib: setup $(CELL_GDS)
 		signoff extract signoff/oddrail.toml $(CELLS) && \
 		tclsh char/char.tcl -cells "$(CELLS)" -corners "$(CORNERS)" -jobs $(JOBS) -views $(LIB_VIEWS)'
 
-# Second simulations of the committed typical Liberty: a hand-written deck
+# Second simulations of the committed typical Liberty: a deck of its own
 # of hv_inv_x1 (delays, energy and the load's C V^2) and one late-input arc
 # of sabl_and2_x1, which signoff does not simulate
 libcheck: setup

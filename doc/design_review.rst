@@ -446,7 +446,7 @@ taken through ``signoff run`` and the second simulations of ``make libcheck``.
      - ``signoff`` does not simulate the late-input arcs of the SABL gates,
        because no legal input sequence holds a pair low after CLK rises.
      - medium
-     - A hand-written deck of sabl_and2_x1 simulates A to Y at one grid
+     - A deck of its own simulates A to Y of sabl_and2_x1 at one grid
        point. It gave 417.6 ps against 417.8 ps in the Liberty. The other
        13 late arcs rest on the characteriser alone.
      - ``make libcheck`` (``bench/char_check/sabl_late.py``).

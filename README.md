@@ -112,7 +112,7 @@ The options of `od::synth sabl` are listed in the following table.
 | `-wn UM` | DPDN width in um (default 1.0); the other widths are ratios of it, and a width below what the rules allow or above the row's bands is refused with the smallest that draws or the largest that fits |
 | `-precharge single\|dual` | `dual` adds the internal precharge devices |
 | `-order {X Y ...}` | the input order of the decision diagram; without it every order is tried, fewest devices first, until one draws |
-| `-replace 0\|1` | `1` allows the name of a library cell for another gate |
+| `-replace 0\|1` | `1` allows the name of a library cell for another gate, whose GDS then stands in `build/gds/` until `make cells` draws the library again |
 
 A name of the kit's standard cell library is refused, and so is the name of a
 cell of this library (a recipe in `cells/` or a layout in `views/mag/`)
