@@ -8,7 +8,7 @@ export PDK_ROOT PYTHON_EXE
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS   := hv_inv_x1 hv_tap hv_fill1 sabl_and2_x1 sabl_xor2_x1
+CELLS   := hv_inv_x1 hv_tap hv_fill1 hv_nand2_x1 hv_xor2_x1 sabl_and2_x1 sabl_xor2_x1
 EXTRA_CELLS := sabl_or2_x1 sabl_oa21_x1 sabl_xor3_x1 sabl_ao21_x1
 REBUILT := build/rebuilt/views
 EXTRA   := build/extra
@@ -19,7 +19,7 @@ JOBS    ?= $(shell nproc)
 CORNERS ?= typ slow
 LIB_VIEWS ?= views
 
-.PHONY: setup cells extra views lib libcheck block pictures test mutants signoff clean
+.PHONY: setup cells extra views lib libcheck kitref energycheck energydoc block pictures test mutants signoff clean
 
 # ------------------------------------------------------------------------------
 #  Cells
@@ -85,6 +85,31 @@ libcheck: setup
 	python3 bench/char_check/sabl_late.py
 
 # ------------------------------------------------------------------------------
+#  Energy study
+# ------------------------------------------------------------------------------
+
+# The energy bench on the kit's NAND and XOR at 1.2 V, driven by the kit's
+# inverter; signoff extract writes their netlists
+kitref: setup
+	signoff extract signoff/oddrail.toml sg13g2_nand2_1 sg13g2_xor2_1 sg13g2_inv_1
+	python3 bench/energy/kit.py
+
+# One-point checks of the energy bench on the extracted sabl_and2_x1
+energycheck: setup $(CELL_GDS)
+	signoff extract signoff/oddrail.toml sabl_and2_x1
+	python3 bench/energy/check.py --netlist build/extracted/sabl_and2_x1.spice
+
+# Tables and plot of the datasheet from the last signoff run and kitref;
+# RUN names that run in the text.  The plot runs under the system Python,
+# where the set-up installs matplotlib.
+energydoc: setup
+	@test -n "$(RUN)" || { echo "make energydoc: RUN must name the signoff run, e.g. RUN='signoff run of commit abc1234'"; exit 1; }
+	python3 bench/energy/table.py --signoff build/signoff/oddrail/spec --kit build/energy/kit \
+		--run "$(RUN)" --out doc/energy.rst
+	/usr/bin/python3 bench/energy/plot.py --out doc/energy.png \
+		build/signoff/oddrail/spec/energy_*/*/command.log build/energy/kit/*/*/figures.txt
+
+# ------------------------------------------------------------------------------
 #  Routed block
 # ------------------------------------------------------------------------------
 
@@ -106,7 +131,7 @@ block: $(CELL_GDS)
 	python3 block/pairs.py --netlist block/oddrail_block.v --spef $(BLOCK)/6_final.spef > $(BLOCK)/pairs.txt
 	@cat $(BLOCK)/pairs.txt
 	python3 block/pairs_estimate.py --netlist block/oddrail_block.v --def $(BLOCK)/6_final.def \
-		--spef $(BLOCK)/6_final.spef --lef $(TECH_LEF) > $(BLOCK)/pairs_estimate.txt || \
+		--spef $(BLOCK)/6_final.spef --lef $(TECH_LEF) --misses block/estimate.misses > $(BLOCK)/pairs_estimate.txt || \
 		{ cat $(BLOCK)/pairs_estimate.txt; echo "make block: LEF estimate of the pair ground caps failed"; exit 1; }
 	@cat $(BLOCK)/pairs_estimate.txt
 
@@ -129,6 +154,7 @@ pictures: cells
 test: setup
 	python3 -m unittest discover -s tests -p 'balance_test.py'
 	python3 -m unittest discover -s tests -p 'pairs_test.py'
+	python3 -m unittest discover -s bench/energy -p '*_test.py'
 	python3 -m unittest discover -s bench/char_check -p '*_test.py'
 	python3 -m unittest discover -s scripts -p 'timing_table_test.py'
 	$(MAGIC) bench/balance/wire_check.tcl </dev/null

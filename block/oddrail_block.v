@@ -3,17 +3,19 @@
 // ==============================================================================
 
 // A chain of hv_inv_x1 and a SABL AND driving a SABL XOR, whose input
-// complements come from hv_inv_x1.  The flow adds hv_tap and hv_fill1, so
-// every row cell of the library stands in the block.  The dual-rail pairs
-// are ordinary nets here.
+// complements come from hv_inv_x1, and a static check lane of the inputs.
+// The flow adds hv_tap and hv_fill1, so every row cell of the library
+// stands in the block.  The dual-rail pairs are ordinary nets here.
 
-module oddrail_block (a, b, clk, y, q, q_n);
+module oddrail_block (a, b, clk, y, q, q_n, parity, both_n);
     input  a;
     input  b;
     input  clk;
     output y;
     output q;
     output q_n;
+    output parity;
+    output both_n;
 
     wire [15:1] chain;
     wire a_n, b_n, and_y, and_y_n;
@@ -24,6 +26,9 @@ module oddrail_block (a, b, clk, y, q, q_n);
         .Y(and_y), .Y_N(and_y_n));
     sabl_xor2_x1 g_xor (.A(and_y), .A_N(and_y_n), .B(b), .B_N(b_n), .CLK(clk),
         .Y(q), .Y_N(q_n));
+
+    hv_xor2_x1 x_parity (.A(a), .B(b), .Y(parity));
+    hv_nand2_x1 n_both (.A(a), .B(b), .Y(both_n));
 
     hv_inv_x1 inv_00 (.A(a), .Y(chain[1]));
     hv_inv_x1 inv_01 (.A(chain[1]), .Y(chain[2]));

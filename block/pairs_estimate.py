@@ -77,6 +77,32 @@ def def_lengths(path, layers):
 
 
 # ------------------------------------------------------------------------------
+#  Listed misses
+# ------------------------------------------------------------------------------
+
+# Only whole lines are comments, so a reason may hold a '#'
+def read_misses(path, nets, netlist):
+    if not os.path.isfile(path):
+        raise PairsError(f"no file {path}")
+    misses = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            fields = text.split(None, 1)
+            if len(fields) < 2:
+                raise PairsError(f"{path}:{number}: a net name and its reason expected, found '{text}'")
+            net, reason = fields
+            if net not in nets:
+                raise PairsError(f"{path}:{number}: {net} is not a pair net of {netlist}")
+            if net in misses:
+                raise PairsError(f"{path}:{number}: {net} is listed twice")
+            misses[net] = reason
+    return misses
+
+
+# ------------------------------------------------------------------------------
 #  Comparison
 # ------------------------------------------------------------------------------
 
@@ -86,6 +112,7 @@ def main():
     parser.add_argument("--def", dest="def_file", required=True)
     parser.add_argument("--spef", required=True)
     parser.add_argument("--lef", required=True, help="technology LEF of the kit")
+    parser.add_argument("--misses", help="pair nets allowed outside the bounds, each with its reason")
     args = parser.parse_args()
 
     try:
@@ -101,6 +128,7 @@ def main():
         for net in nets:
             if net not in grounds or net not in lengths:
                 raise PairsError(f"pair net {net} is not in both the DEF and the SPEF")
+        misses = read_misses(args.misses, nets, args.netlist) if args.misses else {}
     except (OSError, PairsError) as error:
         sys.exit(f"pairs_estimate.py: {error}")
 
@@ -113,17 +141,29 @@ def main():
               for net in nets}
     routed_width = max(len(text) for text in routed.values())
     outside = []
+    passing = []
+    listed  = []
     for net in nets:
         estimate = sum(caps[layer] * length for layer, length in lengths[net].items())
         ratio = estimate / grounds[net] if grounds[net] else float("inf")
         print(f"net {net:<{name_width}}  {routed[net]:<{routed_width}}  lef {estimate:6.3f} fF"
               f"  spef ground {grounds[net]:6.3f} fF  ratio {ratio:5.2f}  spef total {totals[net]:6.3f} fF")
-        if not RATIO_LOW <= ratio <= RATIO_HIGH:
+        inside = RATIO_LOW <= ratio <= RATIO_HIGH
+        if net in misses and inside:
+            passing.append(net)
+        elif net in misses:
+            listed.append(f"miss (listed, does not fail CI): {net} ratio {ratio:.2f}: {misses[net]}")
+        elif not inside:
             outside.append(net)
 
+    for line in listed:
+        print(line)
+
+    errors = [f"listed miss {net} now passes: remove it from {args.misses}" for net in passing]
     if outside:
-        sys.exit(f"pairs_estimate.py: LEF over SPEF ground outside {RATIO_LOW} to {RATIO_HIGH} on "
-                 + ", ".join(outside))
+        errors.append(f"LEF over SPEF ground outside {RATIO_LOW} to {RATIO_HIGH} on " + ", ".join(outside))
+    if errors:
+        sys.exit("\n".join(f"pairs_estimate.py: {error}" for error in errors))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ namespace eval ::odchar {
     variable late_lag     0.2e-9
 
     # Each half period is this long beyond three ramps of the deck's slowest
-    variable settle       3e-9
+    variable settle       6e-9
 
     # Leakage currents of a few pA need a current tolerance far below the
     # default 1 pA

@@ -85,9 +85,16 @@ hv_inv_x1     1.92 x 5.04   9.677       1.528         MN W 1.0 L 0.45, MP W 2.0
 hv_tap        1.92 x 5.04   9.677       0.189         ptap1 and n+ well tie,
                                                       0.68 x 0.68 each
 hv_fill1      0.48 x 5.04   2.419       0.133         none
+hv_nand2_x1   6.24 x 5.04   31.45       4.537         4, Section 3.6
+hv_xor2_x1    12.96 x 5.04  65.32       15.06         12, Section 3.6
 sabl_and2_x1  24.48 x 5.04  123.38      36.39         19, Section 3.4
 sabl_xor2_x1  24.48 x 5.04  123.38      37.69         23, Section 3.4
 ============  ============  ==========  ============  ===========================
+
+The rows of hv_nand2_x1 and hv_xor2_x1 come from the drc, lvs, pex, lef,
+abutment and original checks of ``signoff run signoff/oddrail.toml`` on
+2026-12-20, on the working tree after commit 5a2f723 in which they were
+added.
 
 The kit's sg13g2_inv_1, a 1.2 V cell on a 3.78 um row, is 1.44 x 3.78 um
 (5.443 um2) in the kit's LEF, so hv_inv_x1 takes 1.78 times its area. The
@@ -352,6 +359,40 @@ beside them. The late-input arcs are the only tables that ``signoff`` does not
 simulate again, because no legal input sequence holds a pair low after CLK
 rises.
 
+3.6 Static peers
+----------------
+
+hv_nand2_x1 and hv_xor2_x1 are complementary static gates in the same hv rows,
+drawn by ``od::synth static`` from ``!(A&B)`` and ``A^B``, and they are the
+peers against which the energy spread of the SABL gates is set (Section 6).
+The pull-down network conducts where the function is 0 and the pull-up
+network is its dual. The XOR is built as the complement of (A and B) or
+(A_N and B_N), with one inverter inside the cell for each input, so it holds
+12 devices. Every NMOS is 1.0 um and every PMOS 2.0 um wide, the sizes of
+hv_inv_x1, and series devices are not widened. The following table gives the
+networks.
+
+=============  ===========================  ===========================
+Cell           NMOS network                 PMOS network
+=============  ===========================  ===========================
+hv_nand2_x1    A and B in series            A and B in parallel
+hv_xor2_x1     A and B in series, in        A and B in parallel, in
+               parallel with a_n and b_n    series with a_n and b_n in
+               in series, and two input     parallel, and two input
+               inverters                    inverters
+=============  ===========================  ===========================
+
+Each device stands in a column of its own, with the NMOS and PMOS of one gate
+net on a shared poly line, and the grid router of the SABL gates connects
+them on Metal1 and Metal2. Metal3 is left to the block. The pins are Metal2
+strips 0.20 um wide on adjacent site tracks right of the devices, with a free
+track on each side, which makes hv_nand2_x1 13 sites and hv_xor2_x1 27 sites
+wide. The kit's sg13g2_nand2_1 is 1.92 x 3.78 um and sg13g2_xor2_1 is 3.84 x
+3.78 um on their 1.2 V row, so the peers take 4.3 and 4.5 times their area.
+Sharing diffusion between neighbouring devices would shrink both, and is not
+done, so that the peers are built as the SABL gates are. Their timing stands
+beside the kit's in Section 3.5.
+
 4. Views
 ========
 
@@ -399,8 +440,9 @@ File                              Committed    Contents
 
 ``make block`` places and routes ``block/oddrail_block.v``, a chain of 16
 hv_inv_x1 beside a sabl_and2_x1 that drives the A pair of a sabl_xor2_x1, with
-two hv_inv_x1 that make the complements of the single-rail inputs, in OpenROAD
-26Q2. The dual-rail pairs are ordinary nets in this block. The script reads the kit's technology LEF and the
+two hv_inv_x1 that make the complements of the single-rail inputs and a static
+check lane of one hv_xor2_x1 and one hv_nand2_x1 on the same inputs, in
+OpenROAD 26Q2. The dual-rail pairs are ordinary nets in this block. The script reads the kit's technology LEF and the
 committed LEF views, builds rows on ``oddrail_hv``, makes the routing tracks
 from each layer's own PITCH and OFFSET in the technology LEF (the other
 direction takes the pitch of the nearest layer that runs that way, so Via1
@@ -437,19 +479,22 @@ macro) must keep each row end at least TGO.e (0.86 um) from any other
 ThickGateOx or join it along an edge, which nothing checks before the deck.
 
 The following table gives the figures of the block from the ``make block`` of
-commit e68a42c on 2026-12-20.
+2026-12-20 on the working tree after commit 5a2f723, with the two static peers
+added.
 
 =====================================  ========================================
 Item                                   Value
 =====================================  ========================================
 Die                                    63.36 x 40.32 um
 Core                                   57.60 x 30.24 um, 6 rows of 120 sites
-Instances                              18 hv_inv_x1, 1 sabl_and2_x1,
-                                       1 sabl_xor2_x1, 24 hv_tap, 450 hv_fill1
+Instances                              18 hv_inv_x1, 1 hv_nand2_x1,
+                                       1 hv_xor2_x1, 1 sabl_and2_x1,
+                                       1 sabl_xor2_x1, 24 hv_tap, 410 hv_fill1
 Tap distance                           17.28 um
 Via1 access points, hv_inv_x1          A 3, Y 9, in each orientation (R0, MX)
-Via2 access points, SABL gates         3 or 4 a pin (sabl_and2_x1 in R0,
-                                       sabl_xor2_x1 in MX)
+Via2 access points, SABL gates         3 or 4 a pin (sabl_and2_x1 in MX,
+                                       sabl_xor2_x1 in R0)
+Via2 access points, static peers       3 or 4 a pin (both in R0)
 =====================================  ========================================
 
 ``make block`` then extracts the routed block with OpenRCX and the kit
@@ -459,25 +504,27 @@ writes the capacitance of every dual-rail pair of the netlist to
 coupling, without pin capacitance, which the SPEF does not hold. The pairs are
 routed as plain nets, so they are far from the 5 percent limit of a routed
 pair, and the row stays in ``signoff/pending``. The following table gives the
-figures of the ``make block`` of 2026-12-20 on the cells of commit 091fb92.
+figures of the same ``make block``.
 
 ===================  ==========  ==========  ==========
 Pair                 C(X)        C(X_N)      Mismatch
 ===================  ==========  ==========  ==========
-a, a_n               5.051 fF    1.211 fF    76.02 %
-b, b_n               7.505 fF    2.877 fF    61.67 %
-and_y, and_y_n       4.014 fF    4.271 fF    6.03 %
-q, q_n               3.516 fF    3.242 fF    7.79 %
+a, a_n               6.702 fF    0.960 fF    85.67 %
+b, b_n               8.681 fF    4.803 fF    44.67 %
+and_y, and_y_n       4.065 fF    4.334 fF    6.21 %
+q, q_n               3.805 fF    3.979 fF    4.36 %
 ===================  ==========  ==========  ==========
 
-The input pairs differ in the netlist as well: a and b reach three cell
+The input pairs differ in the netlist as well: a and b reach five cell
 inputs each, a_n one and b_n two. As a second estimate, ``block/pairs_estimate.py``
 takes each pair net's routed length on each layer from the DEF, multiplies it
 by the technology LEF's ground capacitance of a minimum-width wire (0.0930,
 0.0920 and 0.0918 fF/um on Metal2 to Metal4) and compares the sum with the
-SPEF's ground capacitance. The eight nets gave ratios of 0.82 to 1.10, and
-``make block`` fails outside 0.7 to 1.4, which a factor of 2 in either
-direction would leave.
+SPEF's ground capacitance. Seven of the eight nets gave ratios of 0.86 to
+0.99, and ``make block`` fails outside 0.7 to 1.4, which a factor of 2 in
+either direction would leave. b_n gave 1.53. It runs beside other wires on
+Metal3, so most of its capacitance is coupling, which the isolated-wire figure
+leaves out, and it stands as a listed miss in ``block/estimate.misses``.
 
 The SABL gates keep their Metal2 and Metal3 one Metal2 spacing and one via
 pad away from the rail lines. The supply straps drop via stacks onto the
@@ -485,11 +532,114 @@ rails wherever they cross a row, and a pin that reached the rail line came
 within 0.13 um of such a stack's Metal2 in a first routing of this block
 (M2.b in the routed check).
 
-6. Cells to come
+6. Energy study
+===============
+
+A dual-rail cell must draw the same supply energy in every cycle, whatever
+its inputs were and are. ``bench/energy/energy.py`` measures this on the
+extracted netlist of a two-input cell as a signoff command bench, so
+``signoff run`` simulates it at both corners. The cell sits on a supply of
+its own, and its VSS returns to ground through 1 ohm. Each input is driven by
+an hv_inv_x1 on another supply, and the outputs drive one more gate of the
+same kind on a third supply, whose second input is held at 1 for the AND
+family and at 0 for the XOR family. The sequence of input states 0, 0, 1, 0,
+2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0 (A is the high bit), after two warm-up
+cycles in state 3, holds each of the 16 pairs of previous and current state
+exactly once.
+
+A SABL gate runs full cycles of 8 ns, CLK low for the first half. The true
+rail of each input pair rises 0.2 ns after CLK rises, as a driving gate of the
+same phase would deliver it, and falls 0, 0.2 or 0.5 ns after CLK falls, one
+ngspice run for each release time. Each window runs from 1 ns before one fall
+of CLK to 1 ns before the next, so it holds the release of the previous inputs
+and the evaluation of the current ones. A static cell's inputs change a
+quarter cycle into each 8 ns cycle, and its windows run from cycle edge to
+cycle edge. The energy of a window is the integral of the supply source's
+current (``meas tran ... integ``) times the supply voltage, which includes the
+heat of the 1-ohm resistor, and the resistor's largest energy in a window is
+printed apart as ``rvss_fJ``. The decks use a largest time step of 5 ps and a
+relative tolerance of 1e-4. The bench also reads the outputs late in every
+evaluation and precharge, and fails when a level is not that of the function.
+
+The bench prints the following figures. Each figure of a SABL gate is the
+worst of its three release times, and the 16 energies are those of the
+release time with the largest NED.
+
+=================  =============================================================
+Figure             Definition
+=================  =============================================================
+``e_PP_CC_fJ``     energy of the window whose previous state is PP and whose
+                   current state is CC (bits A and B)
+``ned_pct``        (largest - least) / largest of the 16 energies
+``nsd_pct``        population standard deviation over the mean
+``history_pct``    largest over CC of (largest - least over PP) / mean
+``mean_fJ``        mean of the 16 energies
+``rvss_fJ``        largest energy of the VSS resistor in one window
+``release_ns``     release time of the printed energies (SABL gates)
+=================  =============================================================
+
+The kit's sg13g2_nand2_1 and sg13g2_xor2_1 pass through the same bench at
+1.2 V with the kit's ``cornerMOSlv.lib`` (``mos_tt`` at 25 C, ``mos_ss`` at
+125 C), on the netlists that ``signoff extract`` writes, driven by the kit's
+sg13g2_inv_1 (``make kitref``). The tables below are written by ``make
+energydoc`` from those runs.
+
+.. include:: energy.rst
+
+.. image:: energy.png
+   :width: 100%
+
+The SABL gates meet the specification's spread ratio of 0.2 against their
+static peers by a wide margin, and miss the library's own limit of 1 percent
+NED and the history limit of 0.05 percent by far. The energies of
+sabl_xor2_x1 fall into groups by the previous state, as a charge taken from
+the precharged sense nodes by the input rails as they fall would, and the
+balanced layout of the SABL gates comes next. The rows stand in
+``signoff/pending`` with these figures.
+
+The static peers draw nearly nothing when no input changes and a negative
+energy on some transitions in which a rising input pushes charge back into
+the supply, so their NED lies near or above 100 percent, as the kit's cells
+do. hv_xor2_x1 drew no negative window, because its input inverters switch
+on every change of an input, and its NED is 100.0 percent.
+
+The fault ``xor_no_internal_precharge`` of ``tests/faults/`` drops
+``-precharge dual`` from the recipe of sabl_xor2_x1. On the patched cell,
+drawn, extracted and run through the bench in a copy of the tree, the history
+spread rose from 3.98 to 4.43 percent at typ and from 4.19 to 5.79 percent at
+slow. signoff's faults check needs the history row to pass without the patch,
+so the entry stands in ``signoff/pending`` until the layout meets the row.
+
+Four checks of the figure are run once, on the extracted sabl_and2_x1 at
+typ, by ``make energycheck`` (``bench/energy/check.py``). The following table
+gives the ``make energycheck`` of 2026-12-20 on the working tree after commit
+5a2f723. Each check fails outside its limit.
+
+===========================================  =====================  ==============
+Check                                        Result                 Limit
+===========================================  =====================  ==============
+hv_inv_x1 with 200 fF against none, one      2168.9 fJ against      2 percent
+output rise, against C VDD squared           2178.0 fJ; the fall
+                                             draws 17.6 fJ
+``meas integ`` against a trapezoid of the    0.038 fJ at most       0.25 fJ
+written supply current, every window
+2.5 ps against 5 ps largest step, 4 ns       0.04 fJ (0.009 % of    0.2 % of the
+cycles, every energy                         the mean); NED 9.531   mean
+                                             against 9.538 %
+4 ns against 8 ns cycles, every energy       0.51 fJ (0.112 % of    0.5 % of the
+                                             the mean); NED 9.538   mean, NED
+                                             against 9.474 %        0.25 points
+===========================================  =====================  ==============
+
+The largest difference between 4 ns and 8 ns cycles, 0.112 percent of the
+mean, is more than twice the history limit of 0.05 percent, so the benches
+keep 8 ns cycles.
+
+7. Cells to come
 ================
 
-dr_dff_x1, rpfl_xnor2_x1, trng_meta_x1, the static peers and the
-demonstrator block are not drawn yet. The second and third reviews of the
+dr_dff_x1, rpfl_xnor2_x1, trng_meta_x1 and the demonstrator block are not
+drawn yet. The second and third reviews of the
 plan set the following requirements on them, which stand in
 ``signoff/pending`` until they are met.
 

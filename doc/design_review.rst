@@ -577,3 +577,76 @@ would use it, and when realistic slips were planted in copies of the tree.
        faster router, is left to the balanced layouts, which rebuild the
        router's part.
      - ``.ci/run`` prints the minutes of every step and of ``make extra``.
+
+7. Energy study
+===============
+
+The cases below came up while the energy benches, the static peers and the
+kit references were built and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 7.1
+     - The extracted SABL gates spread far more than their schematics. The
+       energy bench gives a NED of 9.47 and 9.93 percent for sabl_and2_x1
+       and 6.03 and 6.24 percent for sabl_xor2_x1 at typ and slow, against
+       1 percent, and a history spread of 3.98 and 4.19 percent for
+       sabl_xor2_x1 against 0.05 percent. The energies of sabl_xor2_x1 group
+       by the previous input state, as a charge taken by the released input
+       rails from the precharged sense nodes would.
+     - high
+     - None in this step. A review traced the spread to unequal coupling of
+       the input wires to the sense nodes, and the balanced layout of the
+       SABL gates comes next. The rows stand in ``signoff/pending`` with
+       these figures.
+     - ``signoff run`` spec rows ``sabl_and2_x1_energy_spread``,
+       ``sabl_xor2_x1_energy_spread`` and ``sabl_xor2_x1_history``
+       (datasheet, Section 6).
+   * - 7.2
+     - The fault ``xor_no_internal_precharge`` can't be judged, because
+       signoff's faults check needs its row to pass without the patch, and
+       the history row fails on the unpatched cell.
+     - medium
+     - The entry stands in ``signoff/pending`` with the history figures of
+       the cell with and without the patch, until the balanced layout meets
+       the row.
+     - ``signoff run`` faults check; the patched cell through
+       ``bench/energy/energy.py`` (datasheet, Section 6).
+   * - 7.3
+     - The characteriser stopped on hv_xor2_x1 at the slow corner with an
+       ngspice measure out of its interval. Its load axis follows its input
+       capacitance, which the two input inverters and four gates per input
+       make three times that of hv_inv_x1, while two PMOS in series pull Y
+       up, so the heaviest load had not settled within the 3 ns that every
+       half period allowed beyond its ramps.
+     - medium
+     - Every half period now allows 6 ns beyond three ramps. The quiet time
+       costs few time steps, and the tables of the other cells moved by
+       about 0.1 percent.
+     - ``make lib``; signoff's arcs check on both peers at both corners.
+   * - 7.4
+     - With the two static peers in the block, the second estimate of the
+       pair ground capacitances gave 1.53 on b_n, outside 0.7 to 1.4. b_n
+       runs beside other wires on Metal3, so most of its capacitance is
+       coupling, which the isolated-wire figure of the LEF leaves out.
+     - low
+     - The net stands in ``block/estimate.misses`` as a listed miss that
+       does not fail ``make block``. Every other pair net is still judged,
+       and a listed net that comes inside the band fails until its line is
+       removed.
+     - ``tests/pairs_test.py``; ``make block`` prints the listed miss.
+   * - 7.5
+     - A gate that does not evaluate would still give 16 energies, and the
+       bench read only the supply current.
+     - medium
+     - The bench measures the outputs late in every evaluation and
+       precharge against the function named in its command, and fails on a
+       wrong level.
+     - ``bench/energy/energy_test.py``.

@@ -12,7 +12,7 @@ PYTHON_EXE="${PYTHON_EXE:-/opt/eda/bin/python3}"
 #  Debian packages
 # ------------------------------------------------------------------------------
 
-packages="make tcl tcllib patch git time procps"
+packages="make tcl tcllib patch git time procps python3-matplotlib"
 missing=""
 for package in $packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"

@@ -25,27 +25,37 @@ CORNERS = (
              os.path.join(KIT_LIB, "sg13g2_stdcell_slow_1p08V_125C.lib")),
 )
 
-# Column, library, kind; every oddrail cell sits beside its kit peer
-COLUMNS = (
-    ("hv_inv_x1",     "oddrail", "static"),
-    ("sg13g2_inv_1",  "kit",     "static"),
-    ("sabl_and2_x1",  "oddrail", "sabl"),
-    ("sg13g2_and2_1", "kit",     "static"),
-    ("sabl_xor2_x1",  "oddrail", "sabl"),
-    ("sg13g2_xor2_1", "kit",     "static"),
+# Subject and columns (cell, library, kind) of each table, with every oddrail
+# cell beside its kit peer
+TABLES = (
+    ("static cells", (
+        ("hv_inv_x1",      "oddrail", "static"),
+        ("sg13g2_inv_1",   "kit",     "static"),
+        ("hv_nand2_x1",    "oddrail", "static"),
+        ("sg13g2_nand2_1", "kit",     "static"),
+        ("hv_xor2_x1",     "oddrail", "static"),
+        ("sg13g2_xor2_1",  "kit",     "static"),
+    )),
+    ("SABL gates", (
+        ("sabl_and2_x1",   "oddrail", "sabl"),
+        ("sg13g2_and2_1",  "kit",     "static"),
+        ("sabl_xor2_x1",   "oddrail", "sabl"),
+        ("sg13g2_xor2_1",  "kit",     "static"),
+    )),
 )
 
 CLOCK_PIN = "CLK"
 
-# 100 ps lies below the slew index of sabl_and2_x1 at the slow corner, so the
-# tables are read at 150 ps, which lies inside every index at both corners.
-SLEW_PS   = 150.0
-LOAD_FF   = 10.0
+# hv_xor2_x1 indexes slews from 289.5 ps at slow and loads from 14.3 fF at typ,
+# and sabl_xor2_x1 ends its slews at 338.7 ps at typ, so 300 ps and 20 fF is a
+# point inside every index at both corners.
+SLEW_PS   = 300.0
+LOAD_FF   = 20.0
 
 # Row key, label, kinds that carry the row
 ROWS = (
-    ("rise_delay",      "Rise delay or evaluation (ps)",  ("static", "sabl")),
-    ("fall_delay",      "Fall delay or release (ps)",     ("static", "sabl")),
+    ("rise_delay",      "Rise delay (ps)",                ("static", "sabl")),
+    ("fall_delay",      "Fall delay (ps)",                ("static", "sabl")),
     ("late_delay",      "Late-input delay (ps)",          ("sabl",)),
     ("rise_transition", "Rise transition (ps)",           ("static", "sabl")),
     ("fall_transition", "Fall transition (ps)",           ("static", "sabl")),
@@ -55,6 +65,12 @@ ROWS = (
     ("leakage",         "Leakage (pW)",                   ("static", "sabl")),
     ("area",            "Area (um2)",                     ("static", "sabl")),
 )
+
+# Labels of the rows that a SABL gate reads differently
+CLOCKED_LABELS = {
+    "rise_delay": "Rise delay or evaluation (ps)",
+    "fall_delay": "Fall delay or release (ps)",
+}
 
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
@@ -515,11 +531,23 @@ def table_lines(rows):
     return [rule, line(rows[0]), rule] + [line(row) for row in rows[1:]] + [rule]
 
 
-def corner_table(figures_by_column):
-    rows = [["Figure"] + [name for name, _, _ in COLUMNS]]
+def columns():
+    seen = {}
+    for _, table_columns in TABLES:
+        for name, library, kind in table_columns:
+            seen.setdefault(name, (library, kind))
+    return [(name, library, kind) for name, (library, kind) in seen.items()]
+
+
+# A row that no column of the table carries is left out
+def corner_table(table_columns, figures_by_column):
+    clocked = any(kind == "sabl" for _, _, kind in table_columns)
+    rows = [["Figure"] + [name for name, _, _ in table_columns]]
     for key, label, kinds in ROWS:
-        row = [label]
-        for name, _, kind in COLUMNS:
+        if not any(kind in kinds for _, _, kind in table_columns):
+            continue
+        row = [CLOCKED_LABELS.get(key, label) if clocked else label]
+        for name, _, kind in table_columns:
             row.append(figure(figures_by_column[name][key]) if kind in kinds else DASH)
         rows.append(row)
     return table_lines(rows)
@@ -551,30 +579,32 @@ def fragment(run, corners, slew_ps, load_ff):
              "   overwrites this file.",
              ""]
 
-    names = listed([name for name, library, _ in COLUMNS if library == "kit"])
+    kit_names = listed([name for name, library, _ in columns() if library == "kit"])
+    static_names = listed([name for name, library, kind in columns() if library == "oddrail" and kind == "static"]
+                          + ["the kit's cells"])
     typ_kit = corners[0][2]
     lines += wrap(
-        f"The timing, energy and leakage figures of the cells are read from their "
-        f"Liberty views and set beside those of the kit's own {names}. Every figure "
-        f"is interpolated in its table at an input slew of {slew_ps:g} ps (20 to "
-        f"80 percent) and an output load of {load_ff:g} fF. The tables are not "
-        f"extrapolated, so this point was chosen inside the index of every table "
-        f"read. The kit's cells are {volts(typ_kit.voltage)} core cells, and each pair "
-        f"of columns therefore compares a thick-oxide cell at its own supply with a "
-        f"thin-oxide cell at {volts(typ_kit.voltage)}, not two ways of building the "
-        f"same circuit.")
+        f"The timing, energy and leakage figures of the cells are read from the "
+        f"Liberty views written by {run}. They are set beside those of the kit's own "
+        f"{kit_names}. Every figure is interpolated in its table at an input slew of "
+        f"{slew_ps:g} ps (20 to 80 percent) and an output load of {load_ff:g} fF. The "
+        f"tables are not extrapolated, so this point was chosen inside the index of "
+        f"every table read. The kit's cells are {volts(typ_kit.voltage)} core cells, "
+        f"and each pair of columns therefore compares a thick-oxide cell at its own "
+        f"supply with a thin-oxide cell at {volts(typ_kit.voltage)}, not two ways of "
+        f"building the same circuit.")
     lines.append("")
 
     lines += wrap(
-        "For hv_inv_x1 and the kit's cells the delay and transition rows give the "
-        "largest value over their input arcs, conditional arcs included. For the SABL "
-        "gates the rise delay is the evaluation (CLK rising to Y or Y_N rising) and the "
-        "fall delay is the release (CLK falling to the output falling), each the larger "
-        "of Y and Y_N. The late-input delay is the largest data-pin arc, which applies "
-        "when one of A, A_N, B or B_N rises after CLK. Transitions run from 20 to "
-        "80 percent and are the largest over every arc of the cell. The input "
-        "capacitance is that of the largest data input, and the CLK pin of the SABL "
-        "gates has its own row.")
+        f"For {static_names} the delay and transition rows give the "
+        f"largest value over their input arcs, conditional arcs included. For the SABL "
+        f"gates the rise delay is the evaluation (CLK rising to Y or Y_N rising) and the "
+        f"fall delay is the release (CLK falling to the output falling), each the larger "
+        f"of Y and Y_N. The late-input delay is the largest data-pin arc, which applies "
+        f"when one of A, A_N, B or B_N rises after CLK. Transitions run from 20 to "
+        f"80 percent and are the largest over every arc of the cell. The input "
+        f"capacitance is that of the largest data input, and the CLK pin of the SABL "
+        f"gates has its own row.")
     lines.append("")
 
     lines += wrap(
@@ -588,14 +618,20 @@ def fragment(run, corners, slew_ps, load_ff):
         "output switches. Leakage is the cell_leakage_power of the library.")
 
     for corner_name, oddrail, kit, figures_by_column in corners:
-        lines.append("")
-        lines += wrap(
-            f"The following table gives the figures at the {corner_name} corner for the "
-            f"Liberty views written by {run}, read from {oddrail.file} ({volts(oddrail.voltage)}, "
-            f"{oddrail.temperature:g} C). The kit's columns are read from {kit.file} "
-            f"({volts(kit.voltage)}, {kit.temperature:g} C).")
-        lines.append("")
-        lines += corner_table(figures_by_column)
+        for number, (subject, table_columns) in enumerate(TABLES):
+            lines.append("")
+            if number == 0:
+                lines += wrap(
+                    f"The following table gives the figures of the {subject} at the {corner_name} corner, "
+                    f"read from {oddrail.file} ({volts(oddrail.voltage)}, "
+                    f"{oddrail.temperature:g} C) and the kit's {kit.file} "
+                    f"({volts(kit.voltage)}, {kit.temperature:g} C).")
+            else:
+                lines += wrap(
+                    f"The following table gives the figures of the {subject} and their kit "
+                    f"peers at the {corner_name} corner, read from the same two files.")
+            lines.append("")
+            lines += corner_table(table_columns, figures_by_column)
     return "\n".join(lines) + "\n"
 
 
@@ -623,7 +659,7 @@ def build(run, libraries, slew_ps, load_ff):
         oddrail = Library(oddrail_path)
         kit = Library(kit_path)
         figures_by_column = {}
-        for name, source, kind in COLUMNS:
+        for name, source, kind in columns():
             library = oddrail if source == "oddrail" else kit
             figures_by_column[name] = CellFigures(library, name, kind, slew_ps, load_ff).figures()
         corners.append((corner_name, oddrail, kit, figures_by_column))

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -27,20 +28,20 @@ UNITS = """
   nom_temperature : 25;
 """
 
-# Slew index 0.1 to 0.2 ns and load index 0.005 to 0.02 pF, so that the
-# default point of 150 ps and 10 fF lies inside
+# Slew index 0.2 to 0.4 ns and load index 0.01 to 0.04 pF, so that the
+# default point of 300 ps and 20 fF lies inside
 TEMPLATES = """
   lu_table_template (delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.1, 0.2");
-    index_2 ("0.005, 0.02");
+    index_1 ("0.2, 0.4");
+    index_2 ("0.01, 0.04");
   }
   power_lut_template (energy) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.1, 0.2");
-    index_2 ("0.005, 0.02");
+    index_1 ("0.2, 0.4");
+    index_2 ("0.01, 0.04");
   }
 """
 
@@ -103,13 +104,36 @@ def library(name, cells, units=UNITS, templates=TEMPLATES):
 
 
 def oddrail_cells():
-    return [static_cell("hv_inv_x1"), sabl_cell("sabl_and2_x1"), sabl_cell("sabl_xor2_x1")]
+    return [static_cell("hv_inv_x1"), static_cell("hv_nand2_x1"), static_cell("hv_xor2_x1"),
+            sabl_cell("sabl_and2_x1"), sabl_cell("sabl_xor2_x1")]
 
 
 def kit_cells():
     return [static_cell("sg13g2_inv_1"),
+            static_cell("sg13g2_nand2_1"),
             static_cell("sg13g2_and2_1", output="X"),
             static_cell("sg13g2_xor2_1", output="X")]
+
+
+# Each simple table of a fragment as its header and rows, split on runs of
+# two or more spaces
+def fragment_tables(text):
+    tables = []
+    rules = 0
+    for line in text.splitlines():
+        if line.startswith("="):
+            rules += 1
+            if rules % 3 == 1:
+                tables.append({"header": None, "rows": {}})
+            continue
+        if rules % 3 == 0 or not line.strip():
+            continue
+        cells = re.split(r"\s{2,}", line.strip())
+        if tables[-1]["header"] is None:
+            tables[-1]["header"] = cells
+        else:
+            tables[-1]["rows"][cells[0]] = cells[1:]
+    return tables
 
 
 class LibertyCase(unittest.TestCase):
@@ -127,7 +151,7 @@ class LibertyCase(unittest.TestCase):
     def load(self, text, name="test.lib"):
         return timing.Library(self.write(name, text))
 
-    def figures(self, cell_text, kind, name, slew=150.0, load=10.0, units=UNITS, templates=TEMPLATES):
+    def figures(self, cell_text, kind, name, slew=300.0, load=20.0, units=UNITS, templates=TEMPLATES):
         path = self.write("cells.lib", library("cells", [cell_text], units, templates))
         return timing.CellFigures(timing.Library(path), name, kind, slew, load), path
 
@@ -229,20 +253,20 @@ class ExtrapolationTest(LibertyCase):
         return cell.worst("cell_rise"), path
 
     def test_slew_just_outside_refused(self):
-        for slew in (99.9, 200.1):
-            cell, path = self.figures(self.CELL, "static", "t", slew, 10.0)
+        for slew in (199.9, 400.1):
+            cell, path = self.figures(self.CELL, "static", "t", slew, 20.0)
             message = self.refused(lambda: cell.worst("cell_rise"), path, "cell t", "cell_rise",
-                                   "index_1 (slew)", "0.1 to 0.2")
+                                   "index_1 (slew)", "0.2 to 0.4")
             self.assertIn(f"{slew / 1000:g}", message)
 
     def test_load_just_outside_refused(self):
-        for load in (4.99, 20.01):
-            cell, path = self.figures(self.CELL, "static", "t", 150.0, load)
+        for load in (9.99, 40.01):
+            cell, path = self.figures(self.CELL, "static", "t", 300.0, load)
             self.refused(lambda: cell.worst("cell_rise"), path, "cell t", "cell_rise",
-                         "index_2 (load)", "0.005 to 0.02")
+                         "index_2 (load)", "0.01 to 0.04")
 
     def test_just_inside_accepted(self):
-        for slew, load in ((100.1, 10.0), (199.9, 10.0), (150.0, 5.01), (150.0, 19.99), (100.0, 20.0)):
+        for slew, load in ((200.1, 20.0), (399.9, 20.0), (300.0, 10.01), (300.0, 39.99), (200.0, 40.0)):
             self.assertAlmostEqual(self.delay(slew, load)[0], 250.0)
 
 
@@ -315,7 +339,7 @@ class WorstTest(LibertyCase):
 
     def test_other_units(self):
         units = UNITS.replace('"1ns"', '"1ps"').replace("(1, pf)", "(1, ff)").replace('"1pW"', '"1nW"')
-        templates = TEMPLATES.replace('"0.1, 0.2"', '"100, 200"').replace('"0.005, 0.02"', '"5, 20"')
+        templates = TEMPLATES.replace('"0.2, 0.4"', '"200, 400"').replace('"0.01, 0.04"', '"10, 40"')
         cell, _ = self.figures(static_cell("t", arcs=[("A", {"cell_rise": 250, "cell_fall": 200,
                                                                "rise_transition": 50, "fall_transition": 40})],
                                            inputs=[("A", 2.5)], powers=[("A", 20, 30, None)]),
@@ -341,7 +365,7 @@ class BrokenInputTest(LibertyCase):
     def test_missing_clock_pin(self):
         text = sabl_cell("s", inputs=[("A", 0.003), ("A_N", 0.004)])
         path = self.write("cells.lib", library("cells", [text]))
-        self.refused(lambda: timing.CellFigures(timing.Library(path), "s", "sabl", 150.0, 10.0),
+        self.refused(lambda: timing.CellFigures(timing.Library(path), "s", "sabl", 300.0, 20.0),
                      path, "cell s", "no input pin CLK")
 
     def test_missing_timing_table(self):
@@ -365,9 +389,9 @@ class BrokenInputTest(LibertyCase):
         self.refused(cell.figures, path, "cell t", "cell_rise", "garbled number '0.1x'")
 
     def test_garbled_index(self):
-        templates = TEMPLATES.replace('index_1 ("0.1, 0.2");', 'index_1 ("0.1, 0..2");', 1)
+        templates = TEMPLATES.replace('index_1 ("0.2, 0.4");', 'index_1 ("0.2, 0..4");', 1)
         cell, path = self.figures(static_cell("t"), "static", "t", templates=templates)
-        self.refused(cell.figures, path, "cell t", "index_1", "garbled number '0..2'")
+        self.refused(cell.figures, path, "cell t", "index_1", "garbled number '0..4'")
 
     def test_garbled_area(self):
         text = static_cell("t").replace("area : 5.0;", "area : 5.0x;")
@@ -419,13 +443,81 @@ class CommandTest(LibertyCase):
         self.assertTrue(text.startswith(".. Generated by scripts/timing_table.py"))
         self.assertIn("oddrail.lib", text.split("\n\n")[0])
         self.assertIn("kit.lib", text.split("\n\n")[0])
-        self.assertEqual(text.count("make lib of commit abc1234"), 2)
-        self.assertEqual(text.count("Rise delay or evaluation (ps)"), 2)
-        self.assertIn("150 ps", text)
-        late = [line for line in text.splitlines() if line.startswith("Late-input delay")][0]
-        self.assertEqual(late.split()[3:], ["\u2013", "\u2013", "320", "\u2013", "320", "\u2013"])
-        energy = [line for line in text.splitlines() if line.startswith("Energy per operation")][0]
-        self.assertEqual(energy.split()[4:], ["10.0", "10.0", "400", "10.0", "400", "10.0"])
+        self.assertEqual(text.count("make lib of commit abc1234"), 1)
+        self.assertIn("300 ps", text)
+        self.assertIn("20 fF", text)
+
+        static_typ, sabl_typ, static_slow, sabl_slow = fragment_tables(text)
+        self.assertEqual(static_typ["header"], ["Figure", "hv_inv_x1", "sg13g2_inv_1", "hv_nand2_x1",
+                                                "sg13g2_nand2_1", "hv_xor2_x1", "sg13g2_xor2_1"])
+        self.assertEqual(sabl_typ["header"], ["Figure", "sabl_and2_x1", "sg13g2_and2_1",
+                                              "sabl_xor2_x1", "sg13g2_xor2_1"])
+        self.assertEqual(static_slow["header"], static_typ["header"])
+        self.assertEqual(sabl_slow["header"], sabl_typ["header"])
+        self.assertNotIn("Late-input delay (ps)", static_typ["rows"])
+        self.assertNotIn("CLK capacitance (fF)", static_typ["rows"])
+        self.assertIn("Rise delay (ps)", static_typ["rows"])
+        self.assertIn("Rise delay or evaluation (ps)", sabl_typ["rows"])
+        self.assertEqual(sabl_typ["rows"]["Late-input delay (ps)"], ["320", "\u2013", "320", "\u2013"])
+        self.assertEqual(static_typ["rows"]["Energy per operation (fJ)"], ["10.0"] * 6)
+        self.assertEqual(sabl_typ["rows"]["Energy per operation (fJ)"], ["400", "10.0", "400", "10.0"])
+
+    def test_static_peers_take_their_worst_arc(self):
+        nand_a = ("A", {"cell_rise": 0.31, "cell_fall": 0.22, "rise_transition": 0.12, "fall_transition": 0.17})
+        nand_b = ("B", {"cell_rise": 0.27, "cell_fall": 0.26, "rise_transition": 0.14, "fall_transition": 0.15})
+        xor_a = ("A", {"cell_rise": 0.45, "cell_fall": 0.38, "rise_transition": 0.29, "fall_transition": 0.21})
+        xor_b = ("B", {"cell_rise": 0.41, "cell_fall": 0.43, "rise_transition": 0.33, "fall_transition": 0.19})
+        nand_powers = [("A", 0.04, 0.02, None), ("B", 0.06, 0.04, None)]
+        xor_powers = [("A", 0.10, 0.14, None), ("B", 0.20, 0.16, None)]
+        for flip in (False, True):
+            def order(items):
+                return items[::-1] if flip else items
+            cells = [static_cell("hv_inv_x1"),
+                     static_cell("hv_nand2_x1", arcs=order([nand_a, nand_b]), powers=order(nand_powers),
+                                 inputs=order([("A", 0.007), ("B", 0.006)])),
+                     static_cell("hv_xor2_x1", arcs=order([xor_a, xor_b]), powers=order(xor_powers),
+                                 inputs=order([("A", 0.014), ("B", 0.015)])),
+                     sabl_cell("sabl_and2_x1"), sabl_cell("sabl_xor2_x1")]
+            kit = [static_cell("sg13g2_inv_1"),
+                   static_cell("sg13g2_nand2_1", arcs=order([xor_b, nand_a])),
+                   static_cell("sg13g2_and2_1", output="X"),
+                   static_cell("sg13g2_xor2_1", output="X", arcs=order([nand_b, xor_a]))]
+            result, out = self.run_script("--run", "r", oddrail=library("oddrail", cells), kit=library("kit", kit))
+            self.assertEqual(result.returncode, 0, result.stderr)
+            with open(out, encoding="utf-8") as handle:
+                static_table = fragment_tables(handle.read())[0]
+            columns = static_table["header"][1:]
+
+            def column(name):
+                index = columns.index(name)
+                return {label: values[index] for label, values in static_table["rows"].items()}
+
+            nand = column("hv_nand2_x1")
+            self.assertEqual(nand["Rise delay (ps)"], "310")
+            self.assertEqual(nand["Fall delay (ps)"], "260")
+            self.assertEqual(nand["Rise transition (ps)"], "140")
+            self.assertEqual(nand["Fall transition (ps)"], "170")
+            self.assertEqual(nand["Input capacitance (fF)"], "7.00")
+            self.assertEqual(nand["Energy per operation (fJ)"], "40.0")
+
+            xor = column("hv_xor2_x1")
+            self.assertEqual(xor["Rise delay (ps)"], "450")
+            self.assertEqual(xor["Fall delay (ps)"], "430")
+            self.assertEqual(xor["Rise transition (ps)"], "330")
+            self.assertEqual(xor["Fall transition (ps)"], "210")
+            self.assertEqual(xor["Input capacitance (fF)"], "15.0")
+            self.assertEqual(xor["Energy per operation (fJ)"], "150")
+
+            kit_nand = column("sg13g2_nand2_1")
+            self.assertEqual(kit_nand["Rise delay (ps)"], "410")
+            self.assertEqual(kit_nand["Fall delay (ps)"], "430")
+            self.assertEqual(kit_nand["Fall transition (ps)"], "190")
+            kit_xor = column("sg13g2_xor2_1")
+            self.assertEqual(kit_xor["Rise delay (ps)"], "450")
+            self.assertEqual(kit_xor["Fall delay (ps)"], "380")
+            self.assertEqual(kit_xor["Rise transition (ps)"], "290")
+            self.assertEqual(columns.index("sg13g2_nand2_1"), columns.index("hv_nand2_x1") + 1)
+            self.assertEqual(columns.index("sg13g2_xor2_1"), columns.index("hv_xor2_x1") + 1)
 
     def test_missing_file(self):
         absent = os.path.join(self.directory.name, "absent.lib")
@@ -436,7 +528,7 @@ class CommandTest(LibertyCase):
 
     def test_missing_cell_keeps_old_fragment(self):
         out = self.write("timing.rst", "old\n")
-        kit = library("kit", kit_cells()[:2])
+        kit = library("kit", [cell for cell in kit_cells() if "sg13g2_xor2_1" not in cell])
         result, _ = self.run_script("--run", "r", kit=kit, out=out)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("kit.lib: cell sg13g2_xor2_1 is not in library kit", result.stderr)
@@ -444,7 +536,7 @@ class CommandTest(LibertyCase):
             self.assertEqual(handle.read(), "old\n")
 
     def test_point_outside_refused(self):
-        result, _ = self.run_script("--run", "r", "--slew", "99")
+        result, _ = self.run_script("--run", "r", "--slew", "199")
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("oddrail.lib: cell hv_inv_x1, pin Y, timing from A, cell_rise", result.stderr)
         self.assertIn("index_1 (slew)", result.stderr)

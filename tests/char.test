@@ -909,21 +909,21 @@ proc char_test::in_unit {rows unit} {
 }
 
 # Hand calculation at typ, 3.3 V, with leakage states of 0.5 and 1.5 uW and
-# a 10 fF load, whose C V^2 is 0.1089 pJ.  A half period is 3 ns and three
+# a 10 fF load, whose C V^2 is 0.1089 pJ.  A half period is 6 ns and three
 # ramps of the slower of slew and the 0.18 ns clock slew, a ramp being the
-# slew over 0.6: 3.9 ns at the 0.12 ns slew, 4.2 ns at 0.24 ns.  The
+# slew over 0.6: 6.9 ns at the 0.12 ns slew, 7.2 ns at 0.24 ns.  The
 # charges of the three side states average to their middle one.
 #
-#   0.12 ns  rise  0.11 pC x 3.3 V - 1 uW x 3.9 ns - 0.1089 pJ  =  0.2502 pJ
-#            fall  0.05 pC x 3.3 V - 1 uW x 3.9 ns              =  0.1611 pJ
-#   0.24 ns  rise  0.14 pC x 3.3 V - 1 uW x 4.2 ns - 0.1089 pJ  =  0.3489 pJ
-#            fall  0.08 pC x 3.3 V - 1 uW x 4.2 ns              =  0.2598 pJ
+#   0.12 ns  rise  0.11 pC x 3.3 V - 1 uW x 6.9 ns - 0.1089 pJ  =  0.2472 pJ
+#            fall  0.05 pC x 3.3 V - 1 uW x 6.9 ns              =  0.1581 pJ
+#   0.24 ns  rise  0.14 pC x 3.3 V - 1 uW x 7.2 ns - 0.1089 pJ  =  0.3459 pJ
+#            fall  0.08 pC x 3.3 V - 1 uW x 7.2 ns              =  0.2568 pJ
 test char-9.1 {energy is the charge at VDD less leakage and, on a rise, C V^2} -body {
     set entry [char_test::grid_entry]
     set tables [lindex [odchar::grid_tables $entry [char_test::grid_results $entry] typ sabl_and2_x1] 0]
     list [char_test::in_unit [dict get $tables energy_rise] 1e-12] \
         [char_test::in_unit [dict get $tables energy_fall] 1e-12]
-} -result {{0.2502 0.3489} {0.1611 0.2598}}
+} -result {{0.2472 0.3459} {0.1581 0.2568}}
 
 test char-9.2 {delay and transition tables hold the slowest side state and cycle} -body {
     set entry [char_test::grid_entry]

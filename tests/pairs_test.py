@@ -21,10 +21,12 @@ TECH_LEF = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "l
 ESTIMATE_V    = os.path.join(CASES, "pairs_estimate.v")
 ESTIMATE_DEF  = os.path.join(CASES, "pairs_estimate.def.txt")
 ESTIMATE_SPEF = os.path.join(CASES, "pairs_estimate.spef.txt")
+BLOCK_MISSES  = os.path.join(ROOT, "block", "estimate.misses")
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.join(ROOT, "block"))
 import pairs
+import pairs_estimate
 
 
 def pair_lines(text):
@@ -122,9 +124,11 @@ CASE_RATIO = 0.95
 
 class EstimateTest(unittest.TestCase):
 
-    def run_estimate(self, spef=ESTIMATE_SPEF, def_file=ESTIMATE_DEF, netlist=ESTIMATE_V):
+    def run_estimate(self, spef=ESTIMATE_SPEF, def_file=ESTIMATE_DEF, netlist=ESTIMATE_V, misses=None):
         command = [sys.executable, ESTIMATE, "--netlist", netlist,
                    "--def", def_file, "--spef", spef, "--lef", TECH_LEF]
+        if misses:
+            command += ["--misses", misses]
         return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
 
     def temporary(self, text, suffix):
@@ -152,6 +156,14 @@ class EstimateTest(unittest.TestCase):
 
     def ratios(self, result):
         return dict(re.findall(r"^net (\S+) .* ratio\s+(\S+)", result.stdout, re.MULTILINE))
+
+    def misses_file(self, *nets):
+        rows = "".join(f"{net}  routed beside a wide bus, ground cap low\n" for net in nets)
+        return self.temporary("# listed misses\n\n" + rows, ".misses")
+
+    def listed(self, result):
+        return dict(re.findall(r"^miss \(listed, does not fail CI\): (\S+) ratio (\S+): "
+                               r"routed beside a wide bus, ground cap low$", result.stdout, re.MULTILINE))
 
     def fails(self, result, mention):
         self.assertNotEqual(result.returncode, 0, result.stdout)
@@ -199,6 +211,50 @@ class EstimateTest(unittest.TestCase):
 
     def test_netlist_without_pair_fails(self):
         self.fails(self.run_estimate(netlist=os.path.join(CASES, "pairs_nopair.v")), "no dual-rail pair")
+
+    # Listed misses
+
+    def test_listed_miss_passes(self):
+        result = self.run_estimate(self.scaled_spef(0.5), misses=self.misses_file("a", "a_n"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(self.listed(result), {"a": "1.90", "a_n": "1.90"})
+
+    def test_listed_miss_just_inside_fails(self):
+        for target in (0.71, 1.39):
+            with self.subTest(target=target):
+                misses = self.misses_file("a")
+                result = self.run_estimate(self.scaled_spef(CASE_RATIO / target), misses=misses)
+                self.fails(result, f"listed miss a now passes: remove it from {misses}")
+                self.assertNotIn("outside", result.stderr)
+                self.assertEqual(self.listed(result), {})
+
+    def test_listed_miss_just_outside_passes(self):
+        for target in (0.69, 1.41):
+            with self.subTest(target=target):
+                spef = self.scaled_spef(CASE_RATIO / target)
+                result = self.run_estimate(spef, misses=self.misses_file("a", "a_n"))
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertEqual(self.listed(result), {"a": f"{target:.2f}", "a_n": f"{target:.2f}"})
+
+                result = self.run_estimate(spef, misses=self.misses_file("a"))
+                self.fails(result, "outside 0.7 to 1.4 on a_n\n")
+                self.assertEqual(self.listed(result), {"a": f"{target:.2f}"})
+
+    def test_unknown_miss_fails(self):
+        misses = self.misses_file("a", "b_n")
+        self.fails(self.run_estimate(misses=misses), f"{misses}:4: b_n is not a pair net of {ESTIMATE_V}")
+
+    def test_garbled_miss_fails(self):
+        misses = self.temporary("# listed misses\n\na_n\n", ".misses")
+        self.fails(self.run_estimate(misses=misses), f"{misses}:3: a net name and its reason expected")
+
+    def test_missing_misses_fails(self):
+        misses = os.path.join(CASES, "pairs_estimate_absent.misses")
+        self.fails(self.run_estimate(misses=misses), f"no file {misses}")
+
+    def test_block_misses_name_pair_nets(self):
+        nets = [net for pair in pairs.netlist_pairs(BLOCK_V) for net in pair]
+        self.assertEqual(list(pairs_estimate.read_misses(BLOCK_MISSES, nets, BLOCK_V)), ["b_n"])
 
 
 if __name__ == "__main__":

@@ -162,15 +162,15 @@ test usage-1.16 {a standard cell LEF without a MACRO fails} -setup {
 
 test usage-2.1 {the rpfl style is planned and not built} -body {
     od::synth rpfl -name usage_xnor2_x1
-} -returnCodes error -result {od: od::synth: the style rpfl is planned but not built yet (built: sabl)}
+} -returnCodes error -result {od: od::synth: the style rpfl is planned but not built yet (built: sabl, static)}
 
-test usage-2.2 {the static style is planned and not built} -body {
-    od::synth static -fn {A&B} -name usage_nand2_x1
-} -returnCodes error -result {od: od::synth: the style static is planned but not built yet (built: sabl)}
+test usage-2.2 {the static style draws a gate} -body {
+    od::synth static -fn {!(A&B)} -name usage_nand2_x1
+} -result usage_nand2_x1
 
 test usage-2.3 {an unknown style is named} -body {
     od::synth mcml -fn {A&B} -name usage_and2_x1
-} -returnCodes error -result {od: od::synth: unknown style mcml (built: sabl; planned: static, rpfl)}
+} -returnCodes error -result {od: od::synth: unknown style mcml (built: sabl, static; planned: rpfl)}
 
 test usage-2.4 {an empty -fn is named} -body {
     od::synth sabl -fn {} -name usage_and2_x1

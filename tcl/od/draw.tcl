@@ -99,7 +99,8 @@ proc od::kit_cells {} {
     return $kit_cells
 }
 
-# Every od::synth call of a recipe, in the form of od::sabl_call
+# Every od::synth call of a recipe, in the form of od::sabl_call or
+# od::static_call
 proc od::recipe_calls {recipe} {
     set calls {}
     set command {}
@@ -111,6 +112,8 @@ proc od::recipe_calls {recipe} {
         if {[catch {lrange $words 0 end} words] || [lindex $words 0] ne "od::synth"} continue
         if {[lindex $words 1] eq "sabl" && [llength $words] % 2 == 0} {
             lappend calls [od::sabl_call [lrange $words 2 end]]
+        } elseif {[lindex $words 1] eq "static" && [llength $words] % 2 == 0} {
+            lappend calls [od::static_call [lrange $words 2 end]]
         }
     }
     return $calls

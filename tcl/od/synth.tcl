@@ -25,9 +25,10 @@ namespace eval od {
 
 proc od::synth {style args} {
     switch -- $style {
-        sabl          { return [od::synth_sabl {*}$args] }
-        static - rpfl { od::fail "od::synth: the style $style is planned but not built yet (built: sabl)" }
-        default       { od::fail "od::synth: unknown style $style (built: sabl; planned: static, rpfl)" }
+        sabl    { return [od::synth_sabl {*}$args] }
+        static  { return [od::synth_static {*}$args] }
+        rpfl    { od::fail "od::synth: the style $style is planned but not built yet (built: sabl, static)" }
+        default { od::fail "od::synth: unknown style $style (built: sabl, static; planned: rpfl)" }
     }
 }
 

@@ -22,9 +22,9 @@ module sabl_xor2_x1 (A, A_N, B, B_N, CLK, Y, Y_N);
         (B => Y) = 0.376;
         (B_N => Y) = 0.370;
         (CLK => Y_N) = (0.426, 0.283);
-        (A => Y_N) = 0.412;
-        (A_N => Y_N) = 0.410;
+        (A => Y_N) = 0.413;
+        (A_N => Y_N) = 0.411;
         (B => Y_N) = 0.378;
-        (B_N => Y_N) = 0.421;
+        (B_N => Y_N) = 0.420;
     endspecify
 endmodule

@@ -11,7 +11,8 @@ layout, from which Magic writes the GDS and the LEF abstract. The cells are
 meant for a secure controller beside a sensitive analog front end, so each
 dual-rail cell must draw the same supply charge in every cycle.
 
-The cells drawn so far are hv_inv_x1, hv_tap, hv_fill1 and the SABL gates
+The cells drawn so far are hv_inv_x1, hv_tap, hv_fill1, the static peers
+hv_nand2_x1 and hv_xor2_x1, which `od::synth static` draws, and the SABL gates
 sabl_and2_x1 and sabl_xor2_x1, which `od::synth sabl` draws from their Boolean
 function alone. `make block` places and routes them in OpenROAD, with a chain
 of 16 inverters, taps and fill. The RPFL XNOR, the dual-rail flip-flop, the
@@ -39,6 +40,9 @@ The other targets are listed in the following table.
 | `make lib` | extracts each cell with `signoff extract`, characterises it at `CORNERS` (default `typ slow`) with ngspice and writes `views/lib/oddrail_CORNER.lib` and the specify blocks of the Verilog models (`LIB_VIEWS=DIR` writes under another views folder); it prints its CPU and wall minutes |
 | `make views` | draws and characterises afresh and copies the new views over the committed ones in `views/` |
 | `make block` | places and routes `block/oddrail_block.v` in OpenROAD on the GDS that `make cells` last wrote (drawing the cells first where no GDS is there), merges the routed DEF with the cell GDS into `build/block/6_final.gds`, extracts the routed block with OpenRCX and prints the capacitance mismatch of every dual-rail pair in `build/block/pairs.txt` |
+| `make kitref` | extracts the kit's sg13g2_nand2_1, sg13g2_xor2_1 and sg13g2_inv_1 with `signoff extract` and runs the energy bench on the first two at 1.2 V, typ and slow, into `build/energy/kit/` |
+| `make energycheck` | the one-point checks of the energy bench on the extracted sabl_and2_x1: C V squared of a known load, `meas integ` against a trapezoid, half the time step and 4 ns against 8 ns cycles |
+| `make energydoc RUN=TEXT` | writes `doc/energy.rst` and `doc/energy.png` from the energy benches of the last `signoff run` and from `make kitref`, naming the run as TEXT |
 | `make mutants` | plants each deliberate test bug of `tests/mutants/` in a copy of the tree, where `make test` on the suites that the patch names in its `Suites:` line must fail (`OD_SUITES` selects suites for `make test`) |
 | `make extra` | draws the further functions of the synthesis study (`EXTRA_CELLS`) into `build/extra/`, one Magic a cell, and lists any that can't be drawn in `build/extra/misses` and prints the reason of each; `signoff/synth_extra.toml` judges them |
 | `make pictures` | renders every cell's GDS to `build/pictures/CELL.png` with the kit's layer colours and a scale bar |
@@ -117,13 +121,26 @@ The options of `od::synth sabl` are listed in the following table.
 A name of the kit's standard cell library is refused, and so is the name of a
 cell of this library (a recipe in `cells/` or a layout in `views/mag/`)
 unless the call comes from that cell's recipe, is the call that its recipe
-makes, as in the session above, or gives `-replace 1`. The styles `static` and
-`rpfl` are planned and not built yet. The call prints the seconds it took,
-most of them in the router.
+makes, as in the session above, or gives `-replace 1`. The style `rpfl` is
+planned and not built yet. The call prints the seconds it took, most of them
+in the router.
+
+`od::synth static -fn EXPR -name CELL` draws a complementary CMOS gate of the
+same kind of function. The pull-down network conducts where the function is
+0, with series devices for `&` and parallel ones for `|`, and the PMOS network
+is its dual. `^` is expanded into its two products first, and an input that
+the network needs in complement gets an inverter inside the cell, so
+`-fn {A^B}` gives the 12-device XOR of hv_xor2_x1. `-wn` and `-wp` set the
+NMOS and PMOS widths (default 1.0 and 2.0 um, those of hv_inv_x1), and `-name`
+and `-replace` follow the rules of `od::synth sabl`. The devices stand in one
+column each with the NMOS and PMOS of one gate net on a shared poly line, the
+pins are Metal2 strips on the site tracks right of the devices, and the router
+keeps off Metal3.
 
 A new function becomes a library cell as follows.
 
-1. Its recipe goes into `cells/CELL.tcl`, one `od::synth` call for a SABL gate.
+1. Its recipe goes into `cells/CELL.tcl`, one `od::synth` call for a SABL or
+   static gate.
 2. The cell is added to `CELLS` in the `Makefile` and to `cells` in
    `signoff/oddrail.toml`.
 3. `make views` draws every cell, runs `make lib` on the new views and
@@ -164,13 +181,14 @@ The following table lists the top-level folders.
 | Path | Contents |
 |---|---|
 | `oddrail.tcl` | loads the `od` package into Magic and, with `OD_CELLS` set, draws cells in batch |
-| `tcl/od/` | the package: rules, template, networks, expression parser, decision diagrams, SABL synthesis, grid router, drawing and views |
+| `tcl/od/` | the package: rules, template, networks, expression parser, decision diagrams, SABL and static synthesis, grid router, drawing and views |
 | `char/` | the characteriser: cell arcs, decks, worker pool, result reader, table indices, Liberty and specify writers |
 | `cells/` | one recipe a cell |
 | `block/` | routed block: netlist, OpenROAD script and power script, KLayout merge |
 | `views/` | committed views: `.mag`, SPICE, LEF and Verilog written by `od::views`, Liberty in `views/lib/` written by `make lib` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest suites, `cases/` for inputs made here, `faults/` for the specification's fault patches, `mutants/` for deliberate test bugs that the suites must catch, `misses` for failing cases that stay in |
+| `bench/energy/` | 16-transition supply-energy bench (a signoff command bench), its one-point checks, the kit runner and the datasheet's table and plot |
 | `bench/balance/` | rail-balance bench of the SABL gates and the hand check of one Metal1 wire |
 | `bench/review/` | schematic decks of the second plan review |
 | `scripts/` | set-up and the picture renderer |
