@@ -604,16 +604,16 @@ do. hv_xor2_x1 drew no negative window, because its input inverters switch
 on every change of an input, and its NED is 100.0 percent.
 
 The fault ``xor_no_internal_precharge`` of ``tests/faults/`` drops
-``-precharge dual`` from the recipe of sabl_xor2_x1. On the patched cell,
-drawn, extracted and run through the bench in a copy of the tree, the history
-spread rose from 3.98 to 4.43 percent at typ and from 4.19 to 5.79 percent at
-slow. signoff's faults check needs the history row to pass without the patch,
+``-precharge dual`` from the recipe of sabl_xor2_x1. In the faults check of
+the same CI run, which draws, extracts and simulates the patched cell in a
+copy of the tree, the history spread rose from 3.98 to 4.43 percent at typ
+and from 4.19 to 5.79 percent at slow. signoff's faults check needs the history row to pass without the patch,
 so the entry stands in ``signoff/pending`` until the layout meets the row.
 
 Four checks of the figure are run once, on the extracted sabl_and2_x1 at
 typ, by ``make energycheck`` (``bench/energy/check.py``). The following table
-gives the ``make energycheck`` of 2026-12-20 on the working tree after commit
-5a2f723. Each check fails outside its limit.
+gives the ``make energycheck`` of the same CI run. Each check fails outside
+its limit.
 
 ===========================================  =====================  ==============
 Check                                        Result                 Limit

@@ -650,3 +650,19 @@ kit references were built and run.
        precharge against the function named in its command, and fails on a
        wrong level.
      - ``bench/energy/energy_test.py``.
+   * - 7.6
+     - The energy benches run over their budget of 10 minutes on two cores.
+       In the CI run of commit 5ab2f70 under ``taskset -c 0,1`` the spec
+       check of ``signoff run`` took 7.5 minutes, ``make energycheck`` 2.5
+       and ``make kitref`` 0.9, 10.9 in all, and the faults check, which
+       simulates every spec bench again in a clean copy before the patched
+       sabl_xor2_x1, took 4.3 beside its row of 4. On six cores
+       (``taskset -c 2-7``, at the same time) the same steps took 2.7, 0.8,
+       0.4 and 2.1 minutes. The whole job took 46.1 and 33.8 minutes.
+     - low
+     - The decks keep only the vectors that their measures read, which
+       saved about an eighth of the run time of a SABL bench. The 5 ps step,
+       the 8 ns cycle and the three release times stay, because the
+       one-point checks show the 8 ns cycle is needed at the history limit.
+     - ``.ci/run`` prints the minutes of every step; the check's own
+       seconds are in the signoff output.

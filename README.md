@@ -149,16 +149,17 @@ A new function becomes a library cell as follows.
    it and the routed check of the sign-off sees it.
 5. The recipe and the new views are committed together.
 
-The following table gives wall minutes from the CI run of commit f20f00c on
+The following table gives wall minutes from the CI run of commit 5ab2f70 on
 six cores of this machine (`taskset -c 2-7`), in which `make extra` ran beside
 the other steps.
 
 | Run | Minutes |
 |---|---|
-| `make cells` (five cells in one Magic) | 2.2 |
-| `make test` | 7.4 |
-| one `od::synth sabl` of a two-input gate | 1.0 to 1.2 |
-| `od::synth sabl` of sabl_oa21_x1, whose fifth input order draws | 27.8 |
+| `make cells` (seven cells in one Magic) | 2.7 |
+| `make test` | 8.9 |
+| one `od::synth static` of hv_nand2_x1 or hv_xor2_x1 | 0.02 to 0.07 |
+| one `od::synth sabl` of a two-input gate | 1.3 |
+| `od::synth sabl` of sabl_oa21_x1, whose fifth input order draws | 28.2 |
 
 ## 4. Characterisation
 
