@@ -11,41 +11,9 @@ namespace eval od {
 # ------------------------------------------------------------------------------
 
 proc od::synth_static {args} {
-    variable failed
-    variable drawn
     variable static_defaults
     set usage "usage: od::synth static -fn EXPR -name CELL ?-wn UM? ?-wp UM? ?-replace 0|1?"
-    set options $static_defaults
-    if {[llength $args] % 2 != 0} {
-        od::fail $usage
-    }
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            od::fail "od::synth static: unknown option $option, $usage"
-        }
-        dict set options $option $value
-    }
-    set name [dict get $options -name]
-    if {$name eq {}} {
-        od::fail "od::synth static: -name is empty; give the cell name, for example -name hv_nand2_x1"
-    }
-    set replace [dict get $options -replace]
-    if {![string is boolean -strict $replace]} {
-        od::fail "od::synth static: -replace $replace is neither 0 nor 1"
-    }
-    od::check_name $name $replace [od::static_call $options]
-
-    try {
-        set od::approved $name
-        od::static_draw $options
-    } trap {OD} {message} {
-        set drawn [lsearch -all -inline -exact -not $drawn $name]
-        dict set failed $name "its od::synth failed ([string range $message 4 end])"
-        od::fail [string range $message 4 end]
-    } finally {
-        set od::approved {}
-    }
-    return $name
+    return [od::synth_run static $static_defaults $usage hv_nand2_x1 $args]
 }
 
 proc od::static_call {options} {

@@ -33,36 +33,41 @@ proc od::synth {style args} {
 }
 
 proc od::synth_sabl {args} {
-    variable failed
-    variable drawn
     variable sabl_defaults
     set usage "usage: od::synth sabl -fn EXPR -name CELL ?-wn UM? ?-precharge single|dual?\
         ?-order {X Y ...}? ?-replace 0|1?"
-    set options $sabl_defaults
-    if {[llength $args] % 2 != 0} {
+    return [od::synth_run sabl $sabl_defaults $usage sabl_and2_x1 $args]
+}
+
+# Options, name check and the record of a failure, shared by the styles.
+# A call that fails once the name is taken leaves no drawn cell of that
+# name behind, and od::views then names the reason.
+proc od::synth_run {style defaults usage example arguments} {
+    variable failed
+    variable drawn
+    set options $defaults
+    if {[llength $arguments] % 2 != 0} {
         od::fail $usage
     }
-    foreach {option value} $args {
+    foreach {option value} $arguments {
         if {![dict exists $options $option]} {
-            od::fail "od::synth sabl: unknown option $option, $usage"
+            od::fail "od::synth $style: unknown option $option, $usage"
         }
         dict set options $option $value
     }
     set name [dict get $options -name]
     if {$name eq {}} {
-        od::fail "od::synth sabl: -name is empty; give the cell name, for example -name sabl_and2_x1"
+        od::fail "od::synth $style: -name is empty; give the cell name, for example -name $example"
     }
     set replace [dict get $options -replace]
     if {![string is boolean -strict $replace]} {
-        od::fail "od::synth sabl: -replace $replace is neither 0 nor 1"
+        od::fail "od::synth $style: -replace $replace is neither 0 nor 1"
     }
-    od::check_name $name $replace [od::sabl_call $options]
+    od::check_name $name $replace [od::${style}_call $options]
 
-    # A call that fails once the name is taken leaves no drawn cell of that
-    # name behind, and od::views then names the reason
     try {
         set od::approved $name
-        od::sabl_draw $options
+        od::${style}_draw $options
     } trap {OD} {message} {
         set drawn [lsearch -all -inline -exact -not $drawn $name]
         dict set failed $name "its od::synth failed ([string range $message 4 end])"
