@@ -8,6 +8,7 @@ import math
 import os
 import re
 import sys
+import textwrap
 
 ROOT     = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -636,17 +637,7 @@ def fragment(run, corners, slew_ps, load_ff):
 
 
 def wrap(text, width=79):
-    lines = []
-    line = ""
-    for word in text.split():
-        if line and len(line) + 1 + len(word) > width:
-            lines.append(line)
-            line = word
-        else:
-            line = f"{line} {word}" if line else word
-    if line:
-        lines.append(line)
-    return lines
+    return textwrap.wrap(text, width, break_long_words=False, break_on_hyphens=False)
 
 
 # ------------------------------------------------------------------------------

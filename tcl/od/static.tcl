@@ -222,22 +222,7 @@ proc od::static_layout {cell} {
             dict set widest $type $name
         }
     }
-    set n_shape [od::device_shape [dict get $widest nmos]]
-    set p_shape [od::device_shape [dict get $widest pmos]]
-    set n_half [lindex [dict get $n_shape hvndiff] 2]
-    set p_half [lindex [dict get $p_shape hvpdiff] 2]
-    set half [expr {max($n_half, $p_half)}]
-    set reach_n [od::sabl_via_reach [dict get $n_shape S]]
-    set reach_p [od::sabl_via_reach [dict get $p_shape S]]
-    set offset [od::on_grid [expr {min([lindex $reach_n 1], [lindex $reach_p 1])}]]
-    if {$offset < max([lindex $reach_n 0], [lindex $reach_p 0]) - 1e-6} {
-        od::fail "$cell: no via column fits both the NMOS and the PMOS strips"
-    }
-    set strip_edge [expr {max([lindex [dict get $n_shape S] 2], [lindex [dict get $p_shape S] 2])}]
-    set m2_pitch [expr {[od::rule M2.a] + [od::rule M2.b]}]
-    set m1_half [expr {[od::rule V1.a] / 2.0 + [od::rule V1.c]}]
-    set free_column [expr {max($offset + $m2_pitch, $strip_edge + [od::rule M1.b] + $m1_half)}]
-    set pitch [od::on_grid_up [expr {max(2 * $half + [od::rule Act.b], 2 * $free_column)}]]
+    lassign [od::slot_geometry $cell [dict get $widest nmos] [dict get $widest pmos]] half offset pitch
 
     # Slot centres from the left side, diffusion Act.b / 2 in from it
     set first [od::on_grid_up [expr {max($half + [od::rule Act.b] / 2.0, $pitch / 2.0)}]]

@@ -474,27 +474,7 @@ proc od::sabl_layout {cell diagram precharge} {
 
     # Geometry of the widest devices decides the slot pitch
     set od::cell $cell
-    set n_shape [od::device_shape MNIT]
-    set p_shape [od::device_shape MPIT]
-    set n_half [lindex [dict get $n_shape hvndiff] 2]
-    set p_half [lindex [dict get $p_shape hvpdiff] 2]
-    set half [expr {max($n_half, $p_half)}]
-    # Via column on the strips: the one furthest from the gate where a via
-    # fits both the NMOS and the PMOS strip
-    set reach_n [od::sabl_via_reach [dict get $n_shape S]]
-    set reach_p [od::sabl_via_reach [dict get $p_shape S]]
-    set offset [od::on_grid [expr {min([lindex $reach_n 1], [lindex $reach_p 1])}] ]
-    if {$offset < max([lindex $reach_n 0], [lindex $reach_p 0]) - 1e-6} {
-        od::fail "$cell: no via column fits both the NMOS and the PMOS strips"
-    }
-
-    # Slot pitch: a free column midway between two slots takes a Metal2
-    # wire clear of both via columns and a Metal1 wire clear of both strips
-    set strip_edge [expr {max([lindex [dict get $n_shape S] 2], [lindex [dict get $p_shape S] 2])}]
-    set m2_pitch [expr {[od::rule M2.a] + [od::rule M2.b]}]
-    set m1_half [expr {[od::rule V1.a] / 2.0 + [od::rule V1.c]}]
-    set free_column [expr {max($offset + $m2_pitch, $strip_edge + [od::rule M1.b] + $m1_half)}]
-    set pitch [od::on_grid_up [expr {max(2 * $half + [od::rule Act.b], 2 * $free_column)}]]
+    lassign [od::slot_geometry $cell MNIT MPIT] half offset pitch
 
     # Pin spots: the output pair on the two tracks beside the centre line,
     # the input pairs and CLK beside it, all in the top rows.  Pins side by
@@ -628,6 +608,34 @@ proc od::sabl_layout {cell diagram precharge} {
     od::properties
     od::sabl_balance $cell
     od::sabl_drc $cell
+}
+
+# Half diffusion width, via column offset and pitch of the slots, from
+# the widest NMOS and PMOS of the cell
+proc od::slot_geometry {cell nmos pmos} {
+    set n_shape [od::device_shape $nmos]
+    set p_shape [od::device_shape $pmos]
+    set n_half [lindex [dict get $n_shape hvndiff] 2]
+    set p_half [lindex [dict get $p_shape hvpdiff] 2]
+    set half [expr {max($n_half, $p_half)}]
+
+    # Via column on the strips: the one furthest from the gate where a via
+    # fits both the NMOS and the PMOS strip
+    set reach_n [od::sabl_via_reach [dict get $n_shape S]]
+    set reach_p [od::sabl_via_reach [dict get $p_shape S]]
+    set offset [od::on_grid [expr {min([lindex $reach_n 1], [lindex $reach_p 1])}] ]
+    if {$offset < max([lindex $reach_n 0], [lindex $reach_p 0]) - 1e-6} {
+        od::fail "$cell: no via column fits both the NMOS and the PMOS strips"
+    }
+
+    # Slot pitch: a free column midway between two slots takes a Metal2
+    # wire clear of both via columns and a Metal1 wire clear of both strips
+    set strip_edge [expr {max([lindex [dict get $n_shape S] 2], [lindex [dict get $p_shape S] 2])}]
+    set m2_pitch [expr {[od::rule M2.a] + [od::rule M2.b]}]
+    set m1_half [expr {[od::rule V1.a] / 2.0 + [od::rule V1.c]}]
+    set free_column [expr {max($offset + $m2_pitch, $strip_edge + [od::rule M1.b] + $m1_half)}]
+    set pitch [od::on_grid_up [expr {max(2 * $half + [od::rule Act.b], 2 * $free_column)}]]
+    return [list $half $offset $pitch]
 }
 
 # Range of via centres x that a strip encloses by V1.c
