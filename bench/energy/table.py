@@ -15,8 +15,10 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import energy
+from timing_table import figure
 
 # ------------------------------------------------------------------------------
 #  Table settings
@@ -151,15 +153,6 @@ def spread_ratio(cases, cell, corner):
 # ------------------------------------------------------------------------------
 #  Fragment
 # ------------------------------------------------------------------------------
-
-# Three significant digits without an exponent
-def figure(value):
-    rounded = float(f"{value:.3g}")
-    if rounded == 0:
-        return "0"
-    digits = max(0, 2 - math.floor(math.log10(abs(rounded))))
-    return f"{rounded:.{digits}f}"
-
 
 def femtojoules(value):
     text = f"{value:.2f}"

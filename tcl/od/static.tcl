@@ -275,29 +275,13 @@ proc od::static_layout {cell} {
     # Devices, each turned so that neighbours meet on one net where they can
     set facing [od::sabl_orient $cell $slots {}]
     foreach slot $slots x $xs turn $facing {
-        lassign $slot n p
-        lassign $turn flip_n flip_p
-        set shared [expr {$n ne {} && $p ne {} && [od::sabl_gate $cell $n] eq [od::sabl_gate $cell $p]}]
-        set n_geometry {}
-        set p_geometry {}
-        if {$n ne {}} {
-            set n_geometry [od::sabl_place $cell $n nmos $x $flip_n $offset]
-        }
-        if {$p ne {}} {
-            set p_geometry [od::sabl_place $cell $p pmos $x $flip_p $offset]
-        }
-        od::sabl_gates $cell $x $n $n_geometry $p $p_geometry $shared
+        od::place_slot $cell $slot $x {*}$turn $offset
     }
 
     # Pins in the top two rows that clear the VDD rail
-    set keep [expr {[od::rule M2.b] + [od::rule V1.a] / 2.0 + [od::rule V1.c1]}]
-    set end [expr {[od::rule V1.a] / 2.0 + [od::rule V1.c1]}]
-    set last_row [expr {[llength $rows] - 2}]
-    while {[lindex $rows $last_row] + $end > $height - $keep + 1e-6} {
-        incr last_row -1
-    }
+    lassign [od::pin_rows] low high
     foreach pin $pins x $pin_columns {
-        od::sabl_pin $cell $pin $x [expr {$last_row - 1}] $last_row
+        od::sabl_pin $cell $pin $x $low $high
     }
 
     # Routing

@@ -484,16 +484,7 @@ proc od::sabl_layout {cell diagram precharge} {
     foreach input [lsort [dict get $diagram order]] {
         lappend pairs [list $input ${input}_N]
     }
-    # Top pin row: the highest one whose pin clears the rail by the keep
-    # of Metal2, as any Metal2 of the router does
-    set rows_of_cell [od::sabl_rows]
-    set keep [expr {[od::rule M2.b] + [od::rule V1.a] / 2.0 + [od::rule V1.c1]}]
-    set end [expr {[od::rule V1.a] / 2.0 + [od::rule V1.c1]}]
-    set last_row [expr {[llength $rows_of_cell] - 2}]
-    while {[lindex $rows_of_cell $last_row] + $end > [od::tpl height] - $keep + 1e-6} {
-        incr last_row -1
-    }
-    set top [list [expr {$last_row - 1}] $last_row]
+    set top [od::pin_rows]
     set spots {{-0.5 0.5} {-2.5 -1.5} {1.5 2.5} {-4.5 -3.5}}
     set pin_items {}
     foreach pair $pairs spot [lrange $spots 0 [expr {[llength $pairs] - 1}]] {
@@ -577,17 +568,7 @@ proc od::sabl_layout {cell diagram precharge} {
     # Devices
     foreach placement $placements {
         lassign $placement slot x flip_n flip_p
-        lassign $slot n p
-        set shared [expr {$n ne {} && $p ne {} && [od::sabl_gate $cell $n] eq [od::sabl_gate $cell $p]}]
-        set n_geometry {}
-        set p_geometry {}
-        if {$n ne {}} {
-            set n_geometry [od::sabl_place $cell $n nmos $x $flip_n $offset]
-        }
-        if {$p ne {}} {
-            set p_geometry [od::sabl_place $cell $p pmos $x $flip_p $offset]
-        }
-        od::sabl_gates $cell $x $n $n_geometry $p $p_geometry $shared
+        od::place_slot $cell $slot $x $flip_n $flip_p $offset
     }
     set bridge [od::sabl_place $cell MNB nmos $bridge_x 0 $offset]
     od::sabl_bridge_gate $cell $bridge_x $bridge
@@ -636,6 +617,35 @@ proc od::slot_geometry {cell nmos pmos} {
     set free_column [expr {max($offset + $m2_pitch, $strip_edge + [od::rule M1.b] + $m1_half)}]
     set pitch [od::on_grid_up [expr {max(2 * $half + [od::rule Act.b], 2 * $free_column)}]]
     return [list $half $offset $pitch]
+}
+
+# The two router rows of the pins: the highest whose pin clears the rail
+# by the keep of Metal2, as any Metal2 of the router does, and the one below
+proc od::pin_rows {} {
+    set rows [od::sabl_rows]
+    set keep [expr {[od::rule M2.b] + [od::rule V1.a] / 2.0 + [od::rule V1.c1]}]
+    set end [expr {[od::rule V1.a] / 2.0 + [od::rule V1.c1]}]
+    set last [expr {[llength $rows] - 2}]
+    while {[lindex $rows $last] + $end > [od::tpl height] - $keep + 1e-6} {
+        incr last -1
+    }
+    return [list [expr {$last - 1}] $last]
+}
+
+# The NMOS and PMOS of one slot with their gates; a shared gate net runs
+# on one poly line
+proc od::place_slot {cell slot x flip_n flip_p offset} {
+    lassign $slot n p
+    set shared [expr {$n ne {} && $p ne {} && [od::sabl_gate $cell $n] eq [od::sabl_gate $cell $p]}]
+    set n_geometry {}
+    set p_geometry {}
+    if {$n ne {}} {
+        set n_geometry [od::sabl_place $cell $n nmos $x $flip_n $offset]
+    }
+    if {$p ne {}} {
+        set p_geometry [od::sabl_place $cell $p pmos $x $flip_p $offset]
+    }
+    od::sabl_gates $cell $x $n $n_geometry $p $p_geometry $shared
 }
 
 # Range of via centres x that a strip encloses by V1.c
