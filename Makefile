@@ -28,10 +28,20 @@ LIB_VIEWS ?= views
 setup:
 	bash scripts/setup.sh
 
-# GDS goes to build/gds; the views are written beside it for the rebuilt check
+# GDS goes to build/gds; the views are written beside it for the rebuilt
+# check.  One Magic a cell, as many at a time as there are cores; every
+# cell is tried, and the log of each one that fails is printed.
 cells: setup
-	rm -rf $(REBUILT)
-	OD_CELLS="$(CELLS)" OD_VIEWS=$(REBUILT) $(MAGIC) oddrail.tcl </dev/null
+	rm -rf $(REBUILT) build/cells
+	mkdir -p build/cells
+	@for cell in $(CELLS); do test -f cells/$$cell.tcl || \
+		{ echo "make cells: CELLS names $$cell, but there is no recipe cells/$$cell.tcl"; exit 1; }; done
+	printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I{} sh -c \
+		'OD_CELLS={} OD_VIEWS=$(REBUILT) $(MAGIC) oddrail.tcl </dev/null \
+		> build/cells/{}.log 2>&1 || echo {} >> build/cells/failed'
+	@sed -n '/od: synth/p' build/cells/*.log
+	@if [ -s build/cells/failed ]; then for cell in $$(cat build/cells/failed); do \
+		echo "make cells: $$cell failed:"; tail -n 20 build/cells/$$cell.log; done; exit 1; fi
 	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
 
 # Further functions of the synthesis study, one Magic a cell; a cell that
@@ -153,7 +163,7 @@ pictures: cells
 # JOBS bounds the Magic processes that the suites start
 test: setup
 	python3 -m unittest discover -s tests -p 'balance_test.py'
-	python3 -m unittest discover -s tests -p 'pairs_test.py'
+	python3 -m unittest discover -s tests -p '*pairs_test.py'
 	python3 -m unittest discover -s bench/energy -p '*_test.py'
 	python3 -m unittest discover -s bench/char_check -p '*_test.py'
 	python3 -m unittest discover -s scripts -p 'timing_table_test.py'

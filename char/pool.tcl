@@ -59,7 +59,15 @@ proc ::odchar::pool_fill {} {
         dict set pool queue [lrange $queue 1 end]
         set path [file normalize $deck]
         set log [file rootname $path].log
-        set script "cd '[file dirname $path]' && '$ngspice' -b '[file tail $path]' > '$log' 2>&1; echo \$?"
+        # A run that stops on a time step too small is run once more with
+        # ngspice's own sparse solver in place of KLU: a setup deck of
+        # sabl_and2_x1 stopped at its first step now and then with KLU.
+        # The deck is rewritten, so it shows the solver of its log.
+        set name [file tail $path]
+        set script "cd '[file dirname $path]' && '$ngspice' -b '$name' > '$log' 2>&1; status=\$?;\
+            if grep -q 'Timestep too small' '$log' && grep -q '^\\.option klu ' '$name'; then\
+            sed -i 's/^\\.option klu /.option /' '$name' && '$ngspice' -b '$name' > '$log' 2>&1; status=\$?; fi;\
+            echo \$status"
         set channel [open [list | sh -c $script] r]
         fconfigure $channel -blocking 0
         set timer [after [expr {int($time_limit * 1000)}] [list ::odchar::pool_timeout $deck $channel]]

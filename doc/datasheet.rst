@@ -591,11 +591,29 @@ energydoc`` from those runs.
 
 The SABL gates meet the specification's spread ratio of 0.2 against their
 static peers by a wide margin, and miss the library's own limit of 1 percent
-NED and the history limit of 0.05 percent by far. The energies of
-sabl_xor2_x1 fall into groups by the previous state, as a charge taken from
-the precharged sense nodes by the input rails as they fall would, and the
-balanced layout of the SABL gates comes next. The rows stand in
+NED and the history limit of 0.05 percent by far. The rows stand in
 ``signoff/pending`` with these figures.
+
+A diagnosis on the extracted netlists (``bench/energy/diagnose.py``, whose
+table is ``doc/coupling_diagnosis.rst``) removed or equalised one group of
+coupling capacitors at a time and ran the bench again. Equalising the
+couplings of every complementary pair, with those of the input rails
+removed, brought sabl_xor2_x1 to 0.03 percent NED and 0.02 percent history
+at typ (0.05 and 0.02 at slow), while sabl_and2_x1 kept 1.26 percent with no
+coupling capacitor at all, because its two top nodes conduct through
+different networks (design review, Section 8). The balance benches now print
+the figures that judge this, each with a project row: ``pair_pct``, the
+largest \|C(X) - C(X_N)\| / max over the input, output, sense, top and DPDN
+pairs (limit 1 percent), and ``coupling_fF``, the largest difference between
+the two rails of an input pair in their coupling to the nets held at VDD
+while the inputs are released (limit 0.02 fF). ``bench/balance/pincap.py``
+simulates the input capacitance of every pin on the extracted netlist over
+every legal state, and judges each pin pair against 5 percent. The first
+layouts give 53.2 and 41.0 percent, 1.15 and 2.01 fF and 16.0 and 24.7
+percent for sabl_and2_x1 and sabl_xor2_x1. A balanced construction, with the
+true half, its drawn mirror, a point-symmetric crossover and a mirrored DPDN,
+is drawn on branch balanced-sabl-wip and is not merged (design review, case
+8.17).
 
 The static peers draw nearly nothing when no input changes and a negative
 energy on some transitions in which a rising input pushes charge back into

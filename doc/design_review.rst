@@ -2,8 +2,9 @@
 Design review
 =============
 
-The plan was reviewed three times, twice before any cell was drawn and once
-after the first cells. The first review worked schematic decks with the kit's
+The plan was reviewed four times, twice before any cell was drawn, once
+after the first cells and once after the energy study, whose items 15 to 19
+stand in Section 8. The first review worked schematic decks with the kit's
 hv models and found nine faults, all of which changed the plan. The second
 listed five cases from reading the plan, and the shortest simulation or hand
 calculation that would show each was run for it. The third took the plan as
@@ -666,3 +667,294 @@ kit references were built and run.
        one-point checks show the 8 ns cycle is needed at the history limit.
      - ``.ci/run`` prints the minutes of every step; the check's own
        seconds are in the signoff output.
+
+8. Balanced SABL layouts
+========================
+
+The cases below cover the fourth review of the plan (its items 15 to 19)
+and what came up while the SABL gates were drawn again as a true half, its
+mirror image and a crossover. That construction stands on branch
+balanced-sabl-wip (commit 89bf1a9) and is not merged, because the routed
+block did not finish with its cells (case 8.17); main keeps the first
+layouts, whose energy figures are those of the CI run of commit 5098d1d
+(datasheet, Section 6), and gains the figures, benches, checks and repairs
+that the cases below name. A case fixed on the branch only says so.
+
+Before anything was redrawn, groups of coupling capacitors were removed
+from or equalised in the extracted netlists of commit 5098d1d, one group at
+a time, and the energy bench was run again on each copy
+(``bench/energy/diagnose.py``, which writes ``doc/coupling_diagnosis.rst``
+with every group and the exact commands). The following table gives the
+groups that decide the spread, at typ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Group changed
+     - and2 NED (%)
+     - and2 history (%)
+     - xor2 NED (%)
+     - xor2 history (%)
+   * - none (extracted netlist)
+     - 9.47
+     - 4.45
+     - 6.03
+     - 3.98
+   * - (a) inputs to the precharged nets removed
+     - 3.18
+     - 1.94
+     - 5.09
+     - 2.10
+   * - (f) every capacitor on an input removed
+     - 7.13
+     - 2.59
+     - 1.45
+     - 0.95
+   * - (j) every complementary pair equalised
+     - 4.54
+     - 0.88
+     - 1.93
+     - 0.48
+   * - (f) and (j) together
+     - 1.59
+     - 0.67
+     - 0.03
+     - 0.02
+   * - (l) every coupling capacitor removed
+     - 1.26
+     - 0.52
+     - 0.00
+     - 0.00
+
+Groups that touch one kind of net alone (inputs to Y, to CLK, to each
+other, to the supplies, or the couplings of Y, SEN or CLK) changed the
+spread by less than (a) or raised it, because their terms partly cancel
+the unequal coupling of the input rails. The input pairs and the
+complementary pairs as a whole decide the spread, and sabl_and2_x1 keeps
+1.26 percent with no coupling at all, which its devices alone give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 8.1
+     - Fourth review, item 15. An encoder resolved at the rising edge on
+       the d it held before, while the Verilog model and the A-to-Y arc
+       follow the new d, and no check in OpenSTA looked at the encoder's
+       CLK.
+     - high
+     - None in this step. The encoders, the register and the block's
+       OpenSTA run belong to the demonstrator, which is not written yet.
+     - The routed block simulation and the data checks of the OpenSTA run
+       of the block, at both corners; ``plan:timing:encoder_data_check``
+       and ``plan:block:demonstrator`` in ``signoff/pending``.
+   * - 8.2
+     - Fourth review, item 16. Equal totals could not meet the history
+       limit: a falling input rail draws VDD squared times its coupling to
+       the nets held at VDD, and 0.02 fF of difference costs the whole
+       limit. The drawn gates differed by 0.43 to 2.0 fF (diagnosis above).
+     - high
+     - The balance benches print ``coupling_fF`` and ``pair_pct``
+       (``bench/balance/balance.py``) and both gates have project rows of
+       0.02 fF and 1 percent. On branch balanced-sabl-wip both rails of
+       every input pair are drawn as mirror images from their pins at the
+       centre line to their gates; the first layouts of main miss both rows
+       (1.15 and 2.01 fF).
+     - ``signoff run`` spec rows ``sabl_*_coupling_balance`` and
+       ``sabl_*_pair_balance``; ``tests/balance_test.py``.
+   * - 8.3
+     - Fourth review, item 17. A drawn mirror shorts the cross-coupled
+       sense pair, because the wire that takes SEN_N to the true half's
+       sense gates has an image that takes SEN across at the same place.
+       The top-node joins break the mirror the same way.
+     - high
+     - On branch balanced-sabl-wip, every net with devices on both sides of
+       the centre line is routed as three parts, one in each half and a join between two Metal2 stubs
+       on the middle rows. The parts in the halves are routed in mirror
+       pairs. The joins of SEN and SEN_N, and of TOP and TOP_N, are each a
+       straight Metal1 wire, the true net's some rows above the middle row
+       and the false net's as many below, so each pair is a point image
+       about the cell's centre point with equal layers, length and vias.
+       No shield tracks are drawn beside them, because the middle rows
+       hold the stubs of the other joins, and the coupling row judges the
+       crossover instead.
+     - On the branch, ``synth-1.1`` and ``synth-1.2`` (every part outside
+       the joins mirrored), ``synth-1.13`` (equal wires of each input
+       pair), ``synth-1.14`` (point images) and ``synth-1.17`` (the report
+       itself). On main the first layouts stand, and ``synth-1.1`` and
+       ``synth-1.2`` stay listed misses.
+   * - 8.4
+     - Fourth review, item 18. Drawing every cell in one Magic process and
+       redrawing cells in the tests did not fit two cores.
+     - high
+     - ``make cells`` now draws one Magic a cell, as many at a time as
+       there are cores. The suites still draw the SABL gates of their own,
+       because ``make test`` runs before ``make cells`` on a fresh clone and
+       in CI; the branch lets ``tests/synth.test`` read the gates of
+       ``make cells`` instead.
+     - ``.ci/run`` under ``taskset -c 0,1`` prints the minutes of every
+       step (closing note of this change).
+   * - 8.5
+     - Fourth review, item 19. Released at 0 ns after the falling edge, a
+       clocked stand-in of the flip-flop captured nothing, so a spread
+       judged at the earliest release would be judged on a failed capture.
+     - medium
+     - None in this step. dr_dff_x1 is the next cell.
+     - The capture row of the dr_dff_x1 energy bench at both corners;
+       ``plan:cell:dr_dff_x1`` and ``plan:spec:dr_dff_x1_spread``.
+   * - 8.6
+     - With every coupling capacitor removed from its extracted netlist,
+       sabl_and2_x1 of commit 5098d1d still spread its energy by 1.26
+       percent, and so did the balanced layout with dummies and the internal
+       precharge (1.22 percent). The AND conducts from its true top node
+       through one path of two devices and from its false one through three,
+       so the sense pair resolves differently with the output.
+     - high
+     - On the branch sabl_and2_x1 is drawn with ``-precharge dual``, which
+       removed the charge that its internal nodes kept from the previous
+       inputs (history spread 0.90 against 2.0 percent on the same layout at
+       typ). The remaining spread of the function itself stays a miss.
+     - ``signoff run`` spec row ``sabl_and2_x1_energy_spread`` (pending);
+       the coupling-free run by ``bench/energy/couplings.py --remove-net
+       '*'`` in the closing note of this change.
+   * - 8.7
+     - A DPDN is its own mirror image only for self-dual functions, and the
+       AND2 has one device on its true top node against three on its false
+       one. A dummy that takes only a gate and a drain would leave its
+       source floating, and a floating node takes charge only when its
+       gate's rail was high in the previous cycle, which is a history term.
+     - high
+     - On the branch, the mirror takes every input rail to its complement,
+       TOP to TOP_N and the nodes of each level pairwise to each other. Every device
+       whose image is no device of the network gets a dummy there, with the
+       image's gate and drain, and the dummies on one drain share one
+       source node. They then come in pairs on complementary rails, so the
+       shared node is joined to its drain in every evaluation, and both
+       rails of every input keep equal gate counts.
+     - ``tests/odd.test``-style switch check of every drawn network
+       (``od::switch_check`` in ``od::synth``); lvs of both gates.
+   * - 8.8
+     - With a root node for each side's footer and no internal precharge,
+       the root of a side took charge during the release only when the
+       released inputs had left that side's devices on, and the spread of
+       sabl_and2_x1 rose from 5.6 to 6.2 percent in a trial layout.
+     - medium
+     - On the branch, each footer feeds a root node of its own only where
+       the internal precharge sets both roots in every cycle; otherwise the root stays
+       one node and is joined across the centre line.
+     - Energy bench of both gates (both now have the internal precharge).
+   * - 8.9
+     - In the centre arrangement the DPDN of sabl_xor2_x1, with four
+       dummies and two shared dummy nodes, routed but did not mirror, and
+       the three-input functions of ``make extra`` left 26 to 40 nets in
+       conflict after five rounds.
+     - high
+     - On the branch, ``od::synth`` draws the edge arrangement first, with the sense
+       devices and inverters at the centre line and the DPDN outside them;
+       then the first input order with the mirror that needs the fewest
+       dummies, in which an input may go to itself; then the centre
+       arrangement, kept only where every part outside the joins mirrors;
+       then the next two orders in the edge arrangement. An attempt is given
+       up when more than 24 nets clash after five rounds. Both library gates
+       are drawn in the edge arrangement, sabl_xor2_x1 with the fewest
+       dummies (none), so the rails of its B are not mirror images.
+       On the branch sabl_oa21_x1, sabl_xor3_x1 and sabl_ao21_x1 do not
+       draw; drawing them needs the shared diffusion and a denser routing
+       grid. On main they draw with the first construction, as before.
+     - ``make extra`` on the branch (its misses).
+   * - 8.10
+     - The negotiated router dropped a mirror pair for good once both nets
+       clashed with anything after the sixth round, and its last resort
+       routed every net alone, so pairs that had routed as mirror images
+       came out unpaired.
+     - medium
+     - On the branch, a pair is dropped only when it clashes with its own
+       image, and the last resort routes a pair again as a pair first. The router stops
+       negotiating after ten rounds without fewer clashing nets, keeps the
+       cut spacing between the parts of one net, and leaves the crossover,
+       which has no terminals of its own, in place.
+     - The mirror report of each gate on the branch.
+   * - 8.11
+     - A slow setup deck of the characteriser stopped at its first time
+       step with KLU on the balanced sabl_and2_x1 ("timestep too small"),
+       and a run with 1 fS from every node to ground stopped at typ
+       instead. A shunt of 10 fS and more ran, but would add some 8 pA to
+       leakage figures of 0.02 to 0.6 pA.
+     - medium
+     - A run that stops on a time step too small is run once more with
+       ngspice's own sparse solver, and the deck is rewritten so that it
+       shows the solver of its log. No shunt is added.
+     - ``make lib``; ``char-2.7`` and ``char-2.8``.
+   * - 8.12
+     - signoff refused a bench that read the input pin capacitances from the
+       committed Liberty, because a command bench must read the extracted
+       netlist it judges. The simulation that replaced it found the Liberty
+       below the worst legal state by 31 to 55 percent, because the
+       characteriser measures pin capacitance with CLK low only.
+     - medium
+     - ``bench/balance/pincap.py`` simulates the rise and fall capacitance of
+       every input pin on the extracted netlist over every legal state with
+       CLK low and high, judges the pin pairs on the worst, and prints the
+       difference from the Liberty on the characteriser's own states
+       (0.1 to 0.7 percent). The characteriser's states are not changed in
+       this step.
+     - ``tests/libpairs_test.py``; spec rows ``sabl_*_input_pin_pairs``.
+   * - 8.13
+     - The diagnosis found that the steps of sabl_xor2_x1's energies with
+       the previous state of an input match VDD squared times the input
+       rails' coupling difference only once their coupling to VDD is counted
+       as well (18.8 fJ against 18.7 measured, and 21.9 without).
+     - low
+     - None. The coupling row keeps the plan's definition, over the nets
+       held at VDD by the precharge, and the diagnosis table prints both.
+     - ``doc/coupling_diagnosis.rst``.
+   * - 8.14
+     - A test body that set a global named ``report`` made ``tests/all.tcl``
+       fail to read the results of the suites, and the Magic process that
+       runs it still ended with exit status 0, so ``make test`` passed
+       without a verdict.
+     - high
+     - ``tests/all.tcl`` keeps the list of misses and the file of the
+       results in a namespace of its own, and stops with exit status 1 when
+       the results can't be read. The test on the branch uses another name.
+     - ``make test``.
+   * - 8.15
+     - With its input pins one pair above the other and Metal3 of the cell
+       crossing the centre line on the lower row of each pin, detailed
+       routing of the block found no valid access pattern for either SABL
+       gate (DRT-0085): the two pins of a pair sit on adjacent tracks and
+       need their Via2 on different rows.
+     - high
+     - On the branch, one router row stays free between two pin pairs, Metal3 of the cell
+       crosses the centre line only there, and it stays off both rows of
+       every pin.
+     - ``make block``; signoff's routed check.
+   * - 8.16
+     - The balanced gates first came out 79 to 81 sites wide, and the
+       block's tap rows, whose taps stand at most 36 sites apart, hold no
+       cell wider than 68 sites between two taps, so detailed placement of
+       the block failed (DPL-0036).
+     - high
+     - On the branch, ``od::synth`` leaves two free tracks at the centre line for each net
+       with devices on both sides, at least four, and no more than keep the
+       cell within 68 sites; the joins that do not cross straight take
+       their stubs among the devices. The gates are 67 and 63 sites wide.
+     - ``make block``.
+   * - 8.17
+     - With the balanced gates of the branch (67 and 63 sites, input pins one
+       pair above the other at the centre line, CLK pins on both sides),
+       OpenROAD placed the block and found valid pin access, but its
+       detailed router spent 13 minutes and 76 CPU-minutes in the pin query
+       of the global route guides without finishing, against 0.3 minutes
+       for the first layouts.
+     - high
+     - None in this step. The branch is not merged, main keeps the first
+       layouts, and ``plan:layout:balanced_sabl`` holds the construction
+       open with the figures of the branch.
+     - ``make block`` on branch balanced-sabl-wip.

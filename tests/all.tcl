@@ -14,12 +14,15 @@ package require od
 # ------------------------------------------------------------------------------
 
 # Cases that fail and stay in; each line of tests/misses names one test
-set misses {}
+# The suites run in this interpreter and may set any global, so the list
+# of misses and the file of the results are kept where no test writes
+namespace eval od_all {}
+set od_all::misses {}
 set handle [open [file join $tests_dir misses]]
 foreach line [split [read $handle] \n] {
     set line [string trim $line]
     if {$line eq {} || [string index $line 0] eq "#"} continue
-    lappend misses [lindex $line 0]
+    lappend od_all::misses [lindex $line 0]
 }
 close $handle
 
@@ -30,9 +33,9 @@ close $handle
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] od_tests_[pid]]
 file delete -force $scratch
 file mkdir $scratch
-set report [file join $scratch od_tests.out]
+set od_all::report [file join $scratch od_tests.out]
 tcltest::configure -singleproc 1 -testdir $tests_dir -tmpdir $scratch \
-    -outfile $report -verbose {body error}
+    -outfile $od_all::report -verbose {body error}
 
 # OD_SUITES names some suites only, as the mutant runner does for the
 # suites that must catch each mutant; a name with no suite is an error
@@ -57,9 +60,14 @@ foreach suite $suites {
     }
 }
 
-set handle [open $report]
-set text [read $handle]
-close $handle
+if {[catch {
+    set handle [open $od_all::report]
+    set text [read $handle]
+    close $handle
+} message]} {
+    puts stderr "all.tcl: the results of the suites can't be read: $message"
+    exit 1
+}
 puts $text
 
 set failed [regexp -all -inline -line {^==== (\S+) FAILED} $text]
@@ -85,7 +93,7 @@ foreach {line suite all pass skip fail} [regexp -all -inline -line \
 }
 set unexpected {}
 foreach name $failed_names {
-    if {$name ni $misses} {
+    if {$name ni $od_all::misses} {
         lappend unexpected $name
     }
 }
@@ -95,7 +103,7 @@ set ran {}
 foreach suite $suites {
     lappend ran [file rootname [file tail $suite]]
 }
-foreach name $misses {
+foreach name $od_all::misses {
     if {[string match mutant:* $name] || [lindex [split $name -] 0] ni $ran} continue
     if {$name ni $failed_names} {
         puts "listed miss $name now passes: remove it from tests/misses"
@@ -103,7 +111,7 @@ foreach name $misses {
     }
 }
 foreach name $failed_names {
-    if {$name in $misses} {
+    if {$name in $od_all::misses} {
         puts "miss (listed, does not fail CI): $name"
     }
 }

@@ -133,8 +133,134 @@ class BalanceTest(unittest.TestCase):
     def test_same_net_twice_fails(self):
         self.fails("balance_equal.spice", ("Y", "y"), mention="twice")
 
-    def test_third_pair_fails(self):
-        self.fails("balance_equal.spice", ("Y", "Y_N"), ("SEN", "SEN_N"), ("VDD", "VSS"))
+    def test_third_pair_adds_to_pair_balance(self):
+        values = self.passes("balance_limit.spice", ("Y", "Y_N"), ("SEN", "SEN_N"), ("A", "A_N"))
+        self.assertEqual(round(values["mismatch_pct"], 2), 5.01)
+        self.assertEqual(round(values["sense_mismatch_pct"], 2), 4.99)
+        self.assertEqual(round(values["pair_pct_a"], 2), 5.01)
+        self.assertNotIn("c_a_fF", values)
+
+
+# ------------------------------------------------------------------------------
+#  Pair and coupling balance
+# ------------------------------------------------------------------------------
+
+class PairCouplingTest(unittest.TestCase):
+
+    def netlist(self, *capacitors):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
+        self.addCleanup(os.remove, handle.name)
+        with handle:
+            handle.write("* cell under test\n.subckt cell A A_N B B_N Y Y_N VDD VSS\n")
+            for number, (first, second, value) in enumerate(capacitors):
+                handle.write(f"Cw{number} {first} {second} {value}\n")
+            handle.write(".ends cell\n")
+        return handle.name
+
+    def run_balance(self, path, pairs=(("Y", "Y_N"),), inputs=(), held=()):
+        command = [sys.executable, BALANCE, "--netlist", path]
+        for first, second in pairs:
+            command += ["--pair", first, second]
+        for first, second in inputs:
+            command += ["--input", first, second]
+        if held:
+            command += ["--held", *held]
+        return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+
+    def passes(self, path, **options):
+        result = self.run_balance(path, **options)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return figures(result.stdout)
+
+    def fails(self, path, mention, **options):
+        result = self.run_balance(path, **options)
+        self.assertNotEqual(result.returncode, 0, result.stdout)
+        self.assertEqual(figures(result.stdout), {})
+        self.assertIn(mention, result.stderr)
+
+    # A and A_N couple to sen and top. A_N also couples to Y, which is not
+    # held, and A has a load to VDD that the figure must leave out
+    def coupled(self, a_sen, a_n_sen, b_sen="1f", b_n_sen="1f"):
+        return self.netlist(("A", "sen", a_sen), ("A_N", "sen", a_n_sen),
+                            ("A", "top", "0.5f"), ("A_N", "top", "0.5f"),
+                            ("B", "sen", b_sen), ("B_N", "sen", b_n_sen),
+                            ("A", "VDD", "3f"), ("A_N", "Y", "2f"),
+                            ("Y", "VSS", "1f"), ("Y_N", "VSS", "1f"))
+
+    def test_pair_balance_either_side_of_one_percent(self):
+        for smaller, expected in (("99.01f", 0.99), ("98.99f", 1.01)):
+            path = self.netlist(("Y", "VSS", "100f"), ("Y_N", "VSS", smaller))
+            for pair in (("Y", "Y_N"), ("Y_N", "Y")):
+                values = self.passes(path, pairs=(pair,))
+                self.assertEqual(round(values["pair_pct"], 2), expected)
+                self.assertEqual(values[f"pair_pct_{pair[0].lower()}"], values["pair_pct"])
+
+    def test_pair_balance_takes_the_worst_pair(self):
+        path = self.netlist(("Y", "VSS", "100f"), ("Y_N", "VSS", "99.01f"),
+                            ("A", "VSS", "98.99f"), ("A_N", "VSS", "100f"))
+        for pairs in ((("A", "A_N"), ("Y", "Y_N")), (("Y", "Y_N"), ("A", "A_N"))):
+            values = self.passes(path, pairs=pairs)
+            self.assertEqual(round(values["pair_pct_y"], 2), 0.99)
+            self.assertEqual(round(values["pair_pct_a"], 2), 1.01)
+            self.assertEqual(round(values["pair_pct"], 2), 1.01)
+
+    def test_first_two_pairs_keep_their_figures(self):
+        path = self.netlist(("Y", "VSS", "100f"), ("Y_N", "VSS", "90f"),
+                            ("A", "VSS", "80f"), ("A_N", "VSS", "100f"))
+        values = self.passes(path, pairs=(("Y", "Y_N"), ("A", "A_N")))
+        self.assertAlmostEqual(values["mismatch_pct"], 10.0, places=4)
+        self.assertAlmostEqual(values["sense_mismatch_pct"], 25.0, places=4)
+        self.assertAlmostEqual(values["pair_pct"], 20.0, places=4)
+
+    def test_coupling_either_side_of_limit(self):
+        for lighter, expected in (("0.981f", 0.019), ("0.979f", 0.021)):
+            for a_sen, a_n_sen in (("1f", lighter), (lighter, "1f")):
+                values = self.passes(self.coupled(a_sen, a_n_sen), inputs=(("A", "A_N"),),
+                                     held=("sen", "top"))
+                self.assertEqual(round(values["coupling_fF"], 3), expected)
+                self.assertEqual(values["coupling_fF_a"], values["coupling_fF"])
+
+    def test_coupling_takes_the_worst_input(self):
+        path = self.coupled("1f", "0.981f", "1f", "1.021f")
+        for inputs in ((("A", "A_N"), ("B", "B_N")), (("B", "B_N"), ("A", "A_N"))):
+            values = self.passes(path, inputs=inputs, held=("SEN", "TOP"))
+            self.assertEqual(round(values["coupling_fF_a"], 3), 0.019)
+            self.assertEqual(round(values["coupling_fF_b"], 3), 0.021)
+            self.assertEqual(round(values["coupling_fF"], 3), 0.021)
+
+    def test_coupling_counts_only_held_nets(self):
+        values = self.passes(self.coupled("1f", "1f"), inputs=(("A", "A_N"),), held=("sen",))
+        self.assertEqual(values["coupling_fF"], 0.0)
+        values = self.passes(self.coupled("1f", "1f"), inputs=(("A", "A_N"),), held=("top", "Y"))
+        self.assertAlmostEqual(values["coupling_fF"], 2.0, places=5)
+
+    def test_absent_held_net_fails(self):
+        self.fails(self.coupled("1f", "1f"), "net top_n", inputs=(("A", "A_N"),), held=("sen", "top_n"))
+
+    def test_absent_input_net_fails(self):
+        self.fails(self.coupled("1f", "1f"), "net C_N", inputs=(("A", "A_N"), ("B", "C_N")), held=("sen",))
+
+    def test_absent_pair_net_fails(self):
+        path = self.coupled("1f", "1f")
+        self.fails(path, f"{path}: net C_N", pairs=(("Y", "Y_N"), ("A", "A_N"), ("B", "C_N")))
+
+    def test_held_input_fails(self):
+        self.fails(self.coupled("1f", "1f"), "both an input and held", inputs=(("A", "A_N"),),
+                   held=("sen", "a_n"))
+
+    def test_input_without_held_fails(self):
+        self.fails(self.coupled("1f", "1f"), "--held", inputs=(("A", "A_N"),))
+
+    def test_held_without_input_fails(self):
+        self.fails(self.coupled("1f", "1f"), "--input", held=("sen",))
+
+    def test_garbled_line_fails(self):
+        path = self.netlist(("A", "sen", "1f"), ("A_N", "sen", "1..0f"), ("Y", "Y_N", "1f"))
+        self.fails(path, f"{os.path.basename(path)}:4", inputs=(("A", "A_N"),), held=("sen",))
+
+    def test_missing_netlist_fails(self):
+        self.fails(os.path.join(CASES, "balance_absent.spice"), "balance_absent.spice",
+                   inputs=(("A", "A_N"),), held=("sen",))
 
 
 # ------------------------------------------------------------------------------

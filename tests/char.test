@@ -207,6 +207,37 @@ test char-2.4 {a non-zero exit status fails in the reader} -body {
     odchar::results_read [file join $char_dir exit grid.sp] $char_test::exit_run $char_test::measures
 } -returnCodes error -match glob -result {odchar: */grid.sp: ngspice exited with 3*}
 
+test char-2.7 {a run that stops on a time step too small runs again without KLU} -setup {
+    set saved [list $odchar::ngspice $odchar::time_limit]
+    set folder [file join $char_dir retry]
+    file mkdir $folder
+    set deck [char_test::write [file join $folder grid.sp] "* retried run\n.option klu method=gear\n.end\n"]
+    set odchar::ngspice [char_test::fake_ngspice retry_ngspice {
+if grep -q '^\.option klu ' "$2"; then echo 'doAnalyses: TRAN:  Timestep too small'; exit 1; fi
+echo 'second run'}]
+    set odchar::time_limit 20
+} -body {
+    set run [dict get [odchar::pool_run [list $deck] 1] $deck]
+    list [dict get $run status] [string trim [od_test::read_file [file join $folder grid.log]]] \
+        [lindex [split [od_test::read_file $deck] \n] 1]
+} -cleanup {
+    lassign $saved ::odchar::ngspice ::odchar::time_limit
+} -result {0 {second run} {.option method=gear}}
+
+test char-2.8 {a run that stops on another error is not run again} -setup {
+    set saved [list $odchar::ngspice $odchar::time_limit]
+    set folder [file join $char_dir noretry]
+    file mkdir $folder
+    set deck [char_test::write [file join $folder grid.sp] "* failing run\n.option klu method=gear\n.end\n"]
+    set odchar::ngspice [char_test::fake_ngspice noretry_ngspice {echo 'Error: no such vector'; exit 2}]
+    set odchar::time_limit 20
+} -body {
+    set run [dict get [odchar::pool_run [list $deck] 1] $deck]
+    list [dict get $run status] [lindex [split [od_test::read_file $deck] \n] 1]
+} -cleanup {
+    lassign $saved ::odchar::ngspice ::odchar::time_limit
+} -result {2 {.option klu method=gear}}
+
 test char-2.5 {the pool refuses no workers} -body {
     odchar::pool_run [list $char_test::deck] 0
 } -returnCodes error -result {odchar: jobs must be a whole number of at least 1, not '0'}

@@ -136,18 +136,51 @@ def total(capacitors, net):
     return farads
 
 
+def coupling(capacitors, net, others):
+    farads = 0.0
+    for first, second, value in capacitors:
+        if (first == net and second in others) or (second == net and first in others):
+            farads += value
+    return farads
+
+
 def figure_name(net):
     return re.sub(r"[^0-9a-z]", "_", net.lower())
 
 
+def resolve_pair(path, option, first_name, second_name, nets):
+    first = resolve(path, first_name, nets)
+    second = resolve(path, second_name, nets)
+    if first == second:
+        fail(f"the {option} {first_name} {second_name} names the net {first} twice")
+    return first, second
+
+
+# Per-pair figures are named after the first net, so two pairs whose first
+# nets differ only in case or punctuation would print under one name
+def unique_names(option, names):
+    seen = {}
+    for name in names:
+        figure = figure_name(name)
+        if figure in seen:
+            fail(f"--{option} {seen[figure]} and --{option} {name} would both print as {figure}")
+        seen[figure] = name
+
+
 def main():
     parser = argparse.ArgumentParser(description="Capacitance mismatch of complementary rail pairs.")
-    parser.add_argument("--pair", nargs=2, action="append", required=True, metavar=("P", "Q"))
+    parser.add_argument("--pair", nargs=2, action="append", required=True, metavar=("X", "X_N"))
+    parser.add_argument("--input", nargs=2, action="append", default=[], metavar=("X", "X_N"))
+    parser.add_argument("--held", nargs="+", action="extend", default=[], metavar="NET")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     args = parser.parse_args()
 
-    if len(args.pair) > len(FIGURES):
-        fail(f"at most {len(FIGURES)} pairs, for the figures {', '.join(FIGURES)}")
+    if args.input and not args.held:
+        fail("--input needs --held, the nets held at VDD while the inputs are released")
+    if args.held and not args.input:
+        fail("--held is given with no --input pair to judge against it")
+    unique_names("pair", [first for first, second in args.pair])
+    unique_names("input", [first for first, second in args.input])
     if not args.netlist:
         fail("no netlist: give --netlist or set SIGNOFF_NETLIST")
     path = args.netlist
@@ -157,22 +190,51 @@ def main():
     capacitors = read_capacitors(path)
     nets = {node for first, second, value in capacitors for node in (first, second)}
 
-    for figure, (first_name, second_name) in zip(FIGURES, args.pair):
-        first = resolve(path, first_name, nets)
-        second = resolve(path, second_name, nets)
-        if first == second:
-            fail(f"the pair {first_name} {second_name} names the net {first} twice")
-
+    # Pair totals
+    totals = []
+    for first_name, second_name in args.pair:
+        first, second = resolve_pair(path, "pair", first_name, second_name, nets)
         first_farads = total(capacitors, first)
         second_farads = total(capacitors, second)
         for name, farads in ((first_name, first_farads), (second_name, second_farads)):
             if farads <= 0:
                 fail(f"{path}: net {name} has no capacitance")
+        totals.append((first_name, second_name, first_farads, second_farads))
 
+    # Coupling to the held nets
+    held = {}
+    for name in args.held:
+        net = resolve(path, name, nets)
+        if net in held:
+            fail(f"--held names the net {net} twice ({held[net]} and {name})")
+        held[net] = name
+    couplings = []
+    for first_name, second_name in args.input:
+        first, second = resolve_pair(path, "input", first_name, second_name, nets)
+        for name, net in ((first_name, first), (second_name, second)):
+            if net in held:
+                fail(f"{path}: net {name} is both an input and held (--held {held[net]})")
+        difference = coupling(capacitors, first, held) - coupling(capacitors, second, held)
+        couplings.append((first_name, abs(difference) * 1e15))
+
+    # Figures
+    for figure, (first_name, second_name, first_farads, second_farads) in zip(FIGURES, totals):
         mismatch = abs(first_farads - second_farads) / first_farads * 100
         print(f"c_{figure_name(first_name)}_fF = {first_farads * 1e15:.5f}")
         print(f"c_{figure_name(second_name)}_fF = {second_farads * 1e15:.5f}")
         print(f"{figure} = {mismatch:.4f}")
+
+    balances = []
+    for first_name, second_name, first_farads, second_farads in totals:
+        balance = abs(first_farads - second_farads) / max(first_farads, second_farads) * 100
+        balances.append(balance)
+        print(f"pair_pct_{figure_name(first_name)} = {balance:.4f}")
+    print(f"pair_pct = {max(balances):.4f}")
+
+    if couplings:
+        for name, femtofarads in couplings:
+            print(f"coupling_fF_{figure_name(name)} = {femtofarads:.5f}")
+        print(f"coupling_fF = {max(femtofarads for name, femtofarads in couplings):.5f}")
 
 
 if __name__ == "__main__":

@@ -30,7 +30,7 @@ the tests.
 
 | Command | What it does |
 |---|---|
-| `make cells` | draws every cell of the library from its recipe: GDS in `build/gds/`, views in `build/rebuilt/views/` |
+| `make cells` | draws every cell of the library from its recipe, one Magic a cell, as many at a time as there are cores: GDS in `build/gds/`, views in `build/rebuilt/views/`, logs in `build/cells/` |
 | `make test` | runs the Python tests of the benches and the block's pair measurement and the Metal1 wire check, then the tcltest suites inside Magic; the closing line reads `N passed, N failed` |
 
 The other targets are listed in the following table.
@@ -155,7 +155,6 @@ the other steps.
 
 | Run | Minutes |
 |---|---|
-| `make cells` (seven cells in one Magic) | 2.7 |
 | `make test` | 8.9 |
 | one `od::synth static` of hv_nand2_x1 or hv_xor2_x1 | 0.02 to 0.07 |
 | one `od::synth sabl` of a two-input gate | 1.3 |
@@ -189,8 +188,8 @@ The following table lists the top-level folders.
 | `views/` | committed views: `.mag`, SPICE, LEF and Verilog written by `od::views`, Liberty in `views/lib/` written by `make lib` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest suites, `cases/` for inputs made here, `faults/` for the specification's fault patches, `mutants/` for deliberate test bugs that the suites must catch, `misses` for failing cases that stay in |
-| `bench/energy/` | 16-transition supply-energy bench (a signoff command bench), its one-point checks, the kit runner and the datasheet's table and plot |
-| `bench/balance/` | rail-balance bench of the SABL gates and the hand check of one Metal1 wire |
+| `bench/energy/` | 16-transition supply-energy bench (a signoff command bench), its one-point checks, the kit runner, the datasheet's table and plot, and the coupling diagnosis (`couplings.py` edits an extracted netlist, `diagnose.py` reruns the bench on every edit and writes `doc/coupling_diagnosis.rst`) |
+| `bench/balance/` | balance bench of the SABL gates (rail, pair and coupling balance), the input pin capacitance bench `pincap.py` with its Liberty reader `libpairs.py`, and the hand check of one Metal1 wire |
 | `bench/review/` | schematic decks of the second plan review |
 | `scripts/` | set-up and the picture renderer |
 | `doc/` | datasheet and design review |
