@@ -12,6 +12,9 @@ namespace eval ::odchar {
     variable first_edge   0.5e-9
     variable late_lag     0.2e-9
 
+    # A release point's set rails fall this long after the CLK fall starts
+    variable release_lags {0 0.2e-9 0.5e-9}
+
     # Each half period is this long beyond three ramps of the deck's slowest
     variable settle       6e-9
 
@@ -20,6 +23,9 @@ namespace eval ::odchar {
     variable options      "klu method=gear reltol=1e-4"
     variable leak_options "abstol=1e-15"
     variable largest_step 0.2e-9
+
+    # Supply ramp of a deck that starts without an operating point
+    variable supply_ramp  0.2e-9
 }
 
 # ------------------------------------------------------------------------------
@@ -75,6 +81,7 @@ proc ::odchar::half_period {slowest_slew} {
 # Writes one deck of many points and returns its measures, each a dict of
 # name, point, quantity, and the time by which its target must cross
 proc ::odchar::deck_write {path title corner description points netlist} {
+    variable supply_ramp
     variable options
     variable leak_options
     variable largest_step
@@ -98,12 +105,24 @@ proc ::odchar::deck_write {path title corner description points netlist} {
     }
     set timing [dict create t0 $first_edge half $half vdd $vdd]
 
+    # A deck of release points starts from zero volts with the supply ramped
+    # up, not from an operating point, which took over half its run time;
+    # the precharge settles within the first edge's lead, and the releases
+    # moved by less than 0.02 percent.  A supply step at zero time stopped
+    # on a time step too small.
+    set start {}
+    set supply $vdd
+    if {[lsearch -exact -not [lmap point $points {dict get $point kind}] release] < 0} {
+        set start " uic"
+        set supply "pwl(0 0 [format %.6e $supply_ramp] $vdd)"
+    }
+
     set lines [list "* $title" \
         ".lib [file join [kit_ngspice] models cornerMOShv.lib] [dict get $corner section]" \
         ".include [file normalize $netlist]" \
         ".temp [dict get $corner temp]" \
         ".option $deck_options" \
-        "vsupply vdd 0 $vdd" {}]
+        "vsupply vdd 0 $supply" {}]
     set measures {}
     set control {}
     set stop 0
@@ -117,7 +136,7 @@ proc ::odchar::deck_write {path title corner description points netlist} {
         set stop [expr {max($stop, $point_stop)}]
     }
     lappend lines ".control" "set numdgt=10" \
-        "tran 1e-11 [format %.6e [expr {$stop + $largest_step}]] 0 $largest_step" \
+        "tran 1e-11 [format %.6e [expr {$stop + $largest_step}]] 0 $largest_step$start" \
         {*}$control "quit" ".endc" ".end"
 
     set temporary $path.tmp
@@ -165,7 +184,8 @@ proc ::odchar::point_lines {description point timing} {
     # integrated by the solver itself
     lappend lines "fq$id 0 q$id vdd$id 1" "cq$id q$id 0 1e-12" "rq$id q$id 0 1e12"
 
-    # Edges of the moving inputs; a clocked point runs two cycles
+    # Edges of the moving inputs; a clocked point runs two cycles, a release
+    # point one
     set two_cycles [list $t0 1 [expr {$t0 + $half}] 0 [expr {$t0 + 2 * $half}] 1 [expr {$t0 + 3 * $half}] 0]
     set edges [dict create]
     set cycles 1
@@ -187,6 +207,21 @@ proc ::odchar::point_lines {description point timing} {
         clock {
             set cycles 2
             dict set edges CLK $two_cycles
+        }
+        release {
+            # One cycle with the pairs low in precharge: the set rail of
+            # every pair arrives late and falls with CLK or after it, as a
+            # driving gate releases it.  A second cycle moved the release by
+            # less than 0.4 percent in the bench of the release tables, at
+            # twice the run time.
+            dict set edges CLK [lrange $two_cycles 0 3]
+            set lag [dict get $point lag]
+            set rail [list [expr {$t0 + $ramp + $late_lag}] 1 [expr {$t0 + $half + $lag}] 0]
+            dict for {pin level} $levels {
+                if {$pin ne "CLK" && $level} {
+                    dict set edges $pin $rail
+                }
+            }
         }
         late {
             set cycles 2
@@ -239,6 +274,10 @@ proc ::odchar::point_lines {description point timing} {
     set high [expr {$slew_high * $vdd}]
     set supply "i(vdd$id)"
     switch $kind {
+        release {
+            set output p${id}_[string tolower [dict get $point output]]
+            lappend measures {*}[edge_measures $id fall p${id}_clk fall 1 $output $mid $low $high $stop]
+        }
         combinational - clock - late {
             set output p${id}_[string tolower [dict get $point output]]
             set pin p${id}_[string tolower [dict get $point pin]]

@@ -128,6 +128,19 @@ proc ::odchar::arc_points {arcs slews loads other_load clock_slew} {
     return $points
 }
 
+# Points of a clock arc for its release tables, with the set rails falling
+# each lag after CLK; the held points are the arc's own
+proc ::odchar::release_points {arc slews loads other_load clock_slew} {
+    variable release_lags
+    set points {}
+    foreach lag $release_lags {
+        foreach point [arc_points [list $arc] $slews $loads $other_load $clock_slew] {
+            lappend points [dict replace $point id [expr {[llength $points] + 1}] kind release lag $lag]
+        }
+    }
+    return $points
+}
+
 # One deck's work for a cell at a corner
 proc ::odchar::job {entry points} {
     return [dict create corner [dict get $entry corner] description [dict get $entry description] \
@@ -312,6 +325,10 @@ proc ::odchar::characterise {cells corner_names workers folder} {
             foreach slew $slew_axis {
                 lappend grid_jobs [list $corner_name $name $arc_number $slew_number] \
                     [job $entry [arc_points [list $arc] [list $slew] $loads [lindex $loads 0] $clock_slew]]
+                if {[dict get $arc kind] eq "clock"} {
+                    lappend grid_jobs [list $corner_name $name $arc_number $slew_number release] \
+                        [job $entry [release_points $arc [list $slew] $loads [lindex $loads 0] $clock_slew]]
+                }
                 incr slew_number
             }
             incr arc_number
@@ -333,8 +350,9 @@ proc ::odchar::characterise {cells corner_names workers folder} {
 #  Tables
 # ------------------------------------------------------------------------------
 
-# Delay and slew tables hold the slowest side state at every point; energy
-# tables the mean over side states, less the load's charge and leakage
+# Delay and slew tables hold the slowest side state at every point, and a
+# clock arc's release tables the slowest of its held and release points;
+# energy tables the mean over side states, less the load's charge and leakage
 proc ::odchar::grid_tables {entry results corner_name name} {
     set vdd [dict get $entry corner vdd]
     set slews [dict get $entry slews]
@@ -359,24 +377,35 @@ proc ::odchar::grid_tables {entry results corner_name name} {
             if {![dict exists $results $key]} {
                 error "odchar: $name at $corner_name: no grid result for arc $arc_number at slew $slew_number"
             }
-            set result [dict get $results $key]
-            foreach point [dict get $result points] {
-                set values [dict get $result values [dict get $point id]]
-                set cell_key [list [lsearch -exact $slews [dict get $point slew]] \
-                    [lsearch -exact $loads [dict get $point load]]]
-                foreach quantity $quantities {
-                    if {[dict exists $values "$quantity first"]} {
-                        dict lappend collected $quantity $cell_key [dict get $values "$quantity first"]
-                    }
-                    set value [dict get $values $quantity]
-                    if {[string match energy_* $quantity]} {
-                        set half [half_period [expr {max([dict get $point slew], [dict get $point clock_slew])}]]
-                        set value [expr {$value * $vdd - $leakage * $half}]
-                        if {$quantity eq "energy_rise"} {
-                            set value [expr {$value - [dict get $point load] * $vdd * $vdd}]
+            set stage_results [list [dict get $results $key]]
+            if {[dict get $arc kind] eq "clock"} {
+                set release [concat $key release]
+                if {![dict exists $results $release]} {
+                    error "odchar: $name at $corner_name: no release result for arc $arc_number at slew $slew_number"
+                }
+                lappend stage_results [dict get $results $release]
+            }
+            foreach result $stage_results {
+                foreach point [dict get $result points] {
+                    set values [dict get $result values [dict get $point id]]
+                    set cell_key [list [lsearch -exact $slews [dict get $point slew]] \
+                        [lsearch -exact $loads [dict get $point load]]]
+                    set point_quantities [expr {[dict get $point kind] eq "release" ?
+                        {delay_fall slew_fall} : $quantities}]
+                    foreach quantity $point_quantities {
+                        if {[dict exists $values "$quantity first"]} {
+                            dict lappend collected $quantity $cell_key [dict get $values "$quantity first"]
                         }
+                        set value [dict get $values $quantity]
+                        if {[string match energy_* $quantity]} {
+                            set half [half_period [expr {max([dict get $point slew], [dict get $point clock_slew])}]]
+                            set value [expr {$value * $vdd - $leakage * $half}]
+                            if {$quantity eq "energy_rise"} {
+                                set value [expr {$value - [dict get $point load] * $vdd * $vdd}]
+                            }
+                        }
+                        dict lappend collected $quantity $cell_key $value
                     }
-                    dict lappend collected $quantity $cell_key $value
                 }
             }
         }

@@ -321,7 +321,10 @@ Arc                  Tables                       Meaning
 CLK to Y, Y_N        ``cell_rise``,               evaluation, with every input
                      ``rise_transition``          pair set before CLK rises
 CLK to Y, Y_N        ``cell_fall``,               release, from the fall of CLK
-                     ``fall_transition``          to the fall of the output
+                     ``fall_transition``          to the fall of the output, the
+                                                  slowest of pairs held high and
+                                                  pairs that fall with CLK or
+                                                  0.2 or 0.5 ns after it
 A, A_N, B, B_N to    ``cell_rise``,               late input, whose rail rises
 Y, Y_N               ``rise_transition``          after CLK (its pair low until
                                                   then)
@@ -331,8 +334,14 @@ A SABL gate's delay depends on what the cycle before left on its inner
 nodes. In the ``make lib`` runs behind the committed Liberty, CLK to Y of
 sabl_and2_x1 at the typical corner, 80.65 ps and 22.11 fF, took 398.1 ps in
 the first cycle after a long precharge and 388.8 ps in the second of two equal
-cycles. Each table of a clocked cell holds the slower of the two. The energy
-tables hold the second cycle, less leakage, and on a rising output less C V
+cycles. Each table of a clocked cell holds the slower of the two. The release
+tables also hold one cycle with the pairs low in precharge, in which the set
+rail of every pair rises 0.2 ns after the CLK rise ends and falls with the CLK
+fall or 0.2 or 0.5 ns after it, on the CLK ramp, as a driving SABL gate
+releases it. Held pairs give the faster release, and at the grid points of
+the release bench below the falling pairs make the release of sabl_xor2_x1 up
+to 45 percent slower than held ones. The energy tables hold the
+second cycle with the pairs held, less leakage, and on a rising output less C V
 squared of the load.
 
 .. include:: timing.rst
@@ -355,9 +364,32 @@ sabl_and2_x1 A to Y (late), 212 ps, 22.1 fF    417.8 ps      417.6 ps      5 % o
 
 The second runs are ``bench/char_check/inv_delay.sp`` and
 ``bench/char_check/sabl_late.sp``, read by ``check.py`` and ``sabl_late.py``
-beside them. The late-input arcs are the only tables that ``signoff`` does not
-simulate again, because no legal input sequence holds a pair low after CLK
-rises.
+beside them. ``signoff`` does not simulate the late-input arcs again, because
+no legal input sequence holds a pair low after CLK rises, and it times the
+release with the pairs held high only, so its arcs check reads the release
+tables of sabl_xor2_x1 as up to 39 percent slow (pending row
+``oddrail:arcs:sabl_*/fall``).
+
+The release tables are simulated again by ``bench/char_check/release.py``, a
+command bench of ``signoff/oddrail.toml`` whose rows
+``sabl_and2_x1_release_tables`` and ``sabl_xor2_x1_release_tables`` allow no
+point outside 5 percent or 2 ps. At the first, middle and last grid point of
+``cell_fall`` and ``fall_transition`` of both outputs it runs every legal state
+with the pairs held and with the set rails falling 0, 0.2 and 0.5 ns after
+CLK, in two cycles each, and compares the slowest with the table. The
+following table gives the largest differences from the tables, from
+``signoff sim`` of both benches at both corners on the committed Liberty,
+written by ``make lib`` on 2026-12-21. The last column takes the held pairs
+alone, as the arcs check does.
+
+=================  ===========  =================  ===========
+Cell, corner       cell_fall    fall_transition    Held pairs
+=================  ===========  =================  ===========
+sabl_and2_x1 typ   +0.27 %      \-1.91 %           \-10.2 %
+sabl_and2_x1 slow  +0.36 %      +0.61 %            \-21.5 %
+sabl_xor2_x1 typ   +0.27 %      +1.16 %            \-31.2 %
+sabl_xor2_x1 slow  +0.31 %      +0.69 %            \-30.3 %
+=================  ===========  =================  ===========
 
 3.6 Static peers
 ----------------

@@ -152,8 +152,9 @@ every device, 2 fF on each internal node and 5 fF on R and R_N.
        early derate. dr_dff_x1, its hold check against the release with
        routed clock skew, and the routed simulation that compares q with the
        sum are not built.
-     - ``signoff run`` (arcs) compares the release delays with ngspice at
-       both corners. Open as ``plan:timing:register_hold``.
+     - Rows ``sabl_*_release_tables`` of ``signoff run`` compare the release
+       tables with ngspice at both corners, with the pairs held and falling
+       after CLK. Open as ``plan:timing:register_hold``.
    * - 2.3
      - Mismatch, not noise, decides the random bit. The planned pair gave an
        offset sigma of 11.2 mV over 40 mismatch samples against 0.80 mV of
@@ -469,6 +470,13 @@ taken through ``signoff run`` and the second simulations of ``make libcheck``.
      - None yet. Runs are split by arc and slew, which was the cheapest
        split tried, and each carries the time steps of one ramp.
      - ``make lib`` prints its CPU and wall minutes.
+   * - 5.8
+     - Release tables held the pairs high through the precharge. Pairs
+       falling with CLK or 0.2 or 0.5 ns later release sabl_xor2_x1 up to
+       45 percent later.
+     - high
+     - Release tables hold the slowest of both.
+     - Rows ``sabl_*_release_tables``; ``char-9.5``.
 
 6. Repairs after use
 ====================
