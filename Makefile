@@ -166,6 +166,7 @@ test: setup
 	python3 -m unittest discover -s tests -p '*pairs_test.py'
 	python3 -m unittest discover -s bench/energy -p '*_test.py'
 	python3 -m unittest discover -s bench/char_check -p '*_test.py'
+	python3 -m unittest discover -s bench/logic -p '*_test.py'
 	python3 -m unittest discover -s scripts -p 'timing_table_test.py'
 	$(MAGIC) bench/balance/wire_check.tcl </dev/null
 	JOBS=$(JOBS) $(MAGIC) tests/all.tcl </dev/null

@@ -161,7 +161,27 @@ and the cross-coupled sense amplifier pulls the sense node above that top node
 to VSS, so one output rises. Y is high when the function is 1. The inputs are
 precharged pairs (low while CLK is low, one of each pair rising once in
 evaluation), which the sign-off configuration states as ``legal`` and
-``precharge = "!CLK"``.
+``precharge = "!CLK"``. An output rises only while CLK is high and every pair
+has one rail high, so the Verilog model and the Liberty function of each
+output are the sum of the DPDN paths to its top node, over both rails. The
+following table gives the functions of both gates.
+
+============  ===========================  ===================================
+Cell          Y                            Y_N
+============  ===========================  ===================================
+sabl_and2_x1  CLK & A & B                  CLK & (A & B_N | A_N & B |
+                                           A_N & B_N)
+sabl_xor2_x1  CLK & (A & B_N | A_N & B)    CLK & (A & B | A_N & B_N)
+============  ===========================  ===================================
+
+``bench/logic/model_late.py``, a command bench of ``signoff/oddrail.toml``,
+runs the model of each gate in Icarus Verilog and its extracted netlist in
+ngspice on the sequence of the energy bench (Section 6), 8 ns cycles with
+10 fF on each output, the pairs set 1 ns before CLK rises in even cycles and
+1.5 ns after it in odd ones and released 0.2 ns after CLK falls. It compares
+both outputs 0.5 ns before CLK rises, 1 ns after it and 0.5 ns before it
+falls, and the rows ``sabl_and2_x1_model_late_pairs`` and
+``sabl_xor2_x1_model_late_pairs`` allow no disagreement at either corner.
 
 The DPDN is a quasi-reduced ordered decision diagram of the function. Every
 diagram node is a circuit node and every edge one sg13_hv_nmos gated by X or

@@ -388,6 +388,12 @@ project, and the runs named in the last column show it fixed or still open.
        (0.355 um) from the top and bottom edges, and the pins take the two
        highest rows that clear it.
      - ``signoff run --only routed``.
+   * - 4.8
+     - SABL models and Liberty functions read the true rails only, so a
+       pair arriving after CLK raised an output the transistors hold low.
+     - high
+     - Each output's function sums its DPDN paths over both rails.
+     - Rows ``sabl_*_model_late_pairs``; ``switch-1.8``.
 
 
 5. Characterisation

@@ -26,8 +26,8 @@ fi
 #  Tools of the machine image
 # ------------------------------------------------------------------------------
 
-# Magic, KLayout, OpenROAD, ngspice, signoff and the kit come with the machine, not a registry
-for tool in magic klayout openroad ngspice signoff; do
+# Magic, KLayout, OpenROAD, ngspice, Icarus, signoff and the kit come with the machine, not a registry
+for tool in magic klayout openroad ngspice iverilog vvp signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
 done
 test -x "$PYTHON_EXE" || { echo "setup: $PYTHON_EXE is missing"; exit 1; }

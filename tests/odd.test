@@ -254,5 +254,62 @@ test odd-3.11 {a gate outside the inputs is refused} -body {
 test odd-3.12 {the tops must be two distinct nodes} -body {
     od::odd_check {root D0_0 tops {T} inputs {A} edges {{D0_0 T A}}}
 } -returnCodes error -match glob -result {*tops {T} are not two distinct nodes}
+# ------------------------------------------------------------------------------
+#  Path products of the top nodes
+# ------------------------------------------------------------------------------
+
+test odd-4.1 {the AND's top nodes sum their paths over both rails} -body {
+    set odd [od_test::odd_of A&B {A B}]
+    list [od::odd_sum $odd T] [od::odd_sum $odd F]
+} -result {A&B A&B_N|A_N&B|A_N&B_N}
+
+test odd-4.2 {the XOR's top nodes sum their paths over both rails} -body {
+    set odd [od_test::odd_of A^B {A B}]
+    list [od::odd_sum $odd T] [od::odd_sum $odd F]
+} -result {A&B_N|A_N&B A&B|A_N&B_N}
+
+test odd-4.3 {every product of a three-input diagram holds one rail of each pair} -body {
+    set odd [od_test::odd_of (A|B)&C {C A B}]
+    set products [concat [od::odd_products $odd T] [od::odd_products $odd F]]
+    list [llength $products] [lsort -unique [lmap product $products {llength $product}]] \
+        [lsort -unique [lmap product $products {join [lmap literal $product {string index $literal 0}] {}}]]
+} -result {8 3 CAB}
+
+# Value of a sum of products of rails
+proc od_test::sum_value {sum rails} {
+    foreach product [split $sum |] {
+        set value 1
+        foreach literal [split $product &] {
+            set value [expr {$value && [dict get $rails $literal]}]
+        }
+        if {$value} {
+            return 1
+        }
+    }
+    return 0
+}
+
+test odd-4.4 {the sums agree with the function on every legal vector} -body {
+    set wrong {}
+    foreach text {A&B A^B A|B A&B|C (A|B)&C A^B^C} {
+        set ast [od::expr_parse $text]
+        set odd [od::odd_build $ast]
+        set inputs [dict get $odd order]
+        for {set vector 0} {$vector < (1 << [llength $inputs])} {incr vector} {
+            set assignment [od::expr_vector $inputs $vector]
+            set rails $assignment
+            dict for {input value} $assignment {
+                dict set rails ${input}_N [expr {!$value}]
+            }
+            set want [od::expr_eval $ast $assignment]
+            foreach {terminal level} [list T $want F [expr {!$want}]] {
+                if {[od_test::sum_value [od::odd_sum $odd $terminal] $rails] != $level} {
+                    lappend wrong "$text $terminal $assignment"
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
 
 cleanupTests

@@ -20,7 +20,7 @@ namespace eval switch_test {}
 # Network of a SABL gate of FUNCTION, as od::synth builds it before drawing
 proc switch_test::sabl {function {precharge single}} {
     set tree [od::expr_check $function]
-    od::sabl_network switch_case $function $tree [od::odd_build $tree] 1.0 $precharge
+    od::sabl_network switch_case $function [od::odd_build $tree] 1.0 $precharge
     return [od::net switch_case]
 }
 
@@ -70,6 +70,19 @@ test switch-1.5 {an output that another device pulls down with CLK fails where i
     od::switch_problems [od::net switch_case]
 } -result {{A=1 B=1 A_N=0 B_N=0, evaluation: Y is X, its function gives 1}}
 
+test switch-1.8 {a function over the true rails alone fails while the pairs are low} -body {
+    set network [switch_test::sabl A&B]
+    dict set network function {Y CLK&(A&B) Y_N CLK&!(A&B)}
+    set problems [od::switch_problems $network]
+    list [llength $problems] [lrange $problems 0 1]
+} -result {8 {{A=0 B=0 A_N=1 B_N=1, CLK high before A, B: Y_N is 0, its function gives 1} {A=0 B=0 A_N=1 B_N=1, CLK high before B: Y_N is 0, its function gives 1}}}
+
+test switch-1.9 {an output that rises before the last pair arrives fails there} -body {
+    set network [switch_test::sabl A^B]
+    dict set network function {Y CLK&(A&B_N|A_N&B) Y_N CLK&(A&B|A_N&B_N|A_N&!B&!B_N)}
+    od::switch_problems $network
+} -result {{A=0 B=0 A_N=1 B_N=1, CLK high before B: Y_N is 0, its function gives 1} {A=0 B=1 A_N=1 B_N=0, CLK high before B: Y_N is 0, its function gives 1}}
+
 test switch-1.6 {an inverter network is checked as a static cell} -body {
     od::network switch_inverter -inputs A -outputs Y -supplies {VDD VSS} -function {Y !A}
     od::transistor switch_inverter MN nmos Y A VSS VSS -w 1.0
@@ -98,7 +111,7 @@ test switch-2.1 {the committed schematics compute their models} -body {
 test switch-2.2 {the model gives the pairs and the function of its outputs} -body {
     set model [od::switch_read_verilog [file join $cases char_sabl_and2.v] sabl_and2_x1]
     list [dict get $model pairs] [dict get $model function]
-} -result {{{A A_N} {B B_N}} {Y CLK&(A&B) Y_N CLK&~(A&B)}}
+} -result {{{A A_N} {B B_N}} {Y CLK&(A&B) Y_N CLK&(A&B_N|A_N&B|A_N&B_N)}}
 
 # ------------------------------------------------------------------------------
 #  Faulty schematics

@@ -266,13 +266,13 @@ test synth-3.2 {sabl_and2_x1 holds 19 devices and no internal precharge} -body {
         [regexp -all -inline -line {^XMP_\S+} $text]
 } -result {19 {}}
 
-test synth-3.3 {the Verilog of sabl_xor2_x1 gates its function and inverse with CLK} -body {
+test synth-3.3 {the Verilog of sabl_xor2_x1 gates the DPDN paths of each output with CLK} -body {
     regexp -all -inline -line {^ *assign .*$} [synth_test::view verilog sabl_xor2_x1]
-} -result {{    assign Y = CLK&(A^B);} {    assign Y_N = CLK&~(A^B);}}
+} -result {{    assign Y = CLK&(A&B_N|A_N&B);} {    assign Y_N = CLK&(A&B|A_N&B_N);}}
 
-test synth-3.4 {the Verilog of sabl_and2_x1 gates its function and inverse with CLK} -body {
+test synth-3.4 {the Verilog of sabl_and2_x1 gates the DPDN paths of each output with CLK} -body {
     regexp -all -inline -line {^ *assign .*$} [synth_test::view verilog sabl_and2_x1]
-} -result {{    assign Y = CLK&(A&B);} {    assign Y_N = CLK&~(A&B);}}
+} -result {{    assign Y = CLK&(A&B);} {    assign Y_N = CLK&(A&B_N|A_N&B|A_N&B_N);}}
 
 # Whole sites, an odd count of them, one row high
 test synth-3.5 {the gates are an odd number of whole sites wide} -body {

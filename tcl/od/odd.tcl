@@ -68,6 +68,28 @@ proc od::odd_order_check {ast order} {
     }
 }
 
+# Literals along every path from NODE (the root by default) to TERMINAL,
+# then-edges first; each product holds one literal of every input
+proc od::odd_products {diagram terminal {node {}} {literals {}}} {
+    if {$node eq {}} {
+        set node [dict get $diagram root]
+    }
+    if {$node in {T F}} {
+        return [expr {$node eq $terminal ? [list $literals] : {}}]
+    }
+    set info [dict get $diagram nodes $node]
+    set input [dict get $info input]
+    return [concat \
+        [od::odd_products $diagram $terminal [dict get $info then] [concat $literals $input]] \
+        [od::odd_products $diagram $terminal [dict get $info else] [concat $literals ${input}_N]]]
+}
+
+# Sum of the path products to TERMINAL, the function of its top node over
+# both rails of every pair
+proc od::odd_sum {diagram terminal} {
+    return [join [lmap product [od::odd_products $diagram $terminal] {join $product &}] |]
+}
+
 # ------------------------------------------------------------------------------
 #  Choosing the order
 # ------------------------------------------------------------------------------

@@ -126,8 +126,9 @@ proc od::switch_value {text assignment} {
 # Every legal input vector is applied to NETWORK (a dict with devices,
 # inputs, outputs, pairs and function, as od::net gives) and each output
 # is compared with its function.  A clocked network (input CLK) settles
-# first in precharge, with CLK and every data input low, and then
-# evaluates; a static one settles from unknown values.  Returns the list
+# first in precharge, with CLK and every data input low, then with CLK high
+# before any pair is set, then as the pairs are set one after another in
+# their order; a static one settles from unknown values.  Returns the list
 # of problems, empty when the network computes its function.
 proc od::switch_problems {network} {
     foreach key {devices inputs outputs function} {
@@ -196,6 +197,16 @@ proc od::switch_problems {network} {
             }
             lappend phases precharge $precharge
             dict set assignment CLK 1
+
+            # Pairs that arrive after CLK: no output may rise before the last
+            set arriving [dict replace $precharge CLK 1]
+            set waiting [dict values $complements]
+            dict for {false true} $complements {
+                lappend phases "CLK high before [join $waiting {, }]" $arriving
+                dict set arriving $true [dict get $assignment $true]
+                dict set arriving $false [dict get $assignment $false]
+                set waiting [lrange $waiting 1 end]
+            }
         }
         lappend phases evaluation $assignment
 

@@ -108,7 +108,7 @@ proc od::sabl_draw {options} {
         if {[llength $problems] > 0} {
             od::fail "od::synth sabl ${-name}: the DPDN of ${-fn} is unsound: [join $problems {; }]"
         }
-        od::sabl_network ${-name} ${-fn} $tree $diagram ${-wn} ${-precharge}
+        od::sabl_network ${-name} ${-fn} $diagram ${-wn} ${-precharge}
         od::switch_check ${-name}
         try {
             od::sabl_layout ${-name} $diagram ${-precharge}
@@ -248,8 +248,10 @@ proc od::sabl_width {ratio wn} {
 
 # Devices of the gate around its DPDN.  The true side holds the sense node
 # SEN, which falls when the function is 1, and the top node TOP of the 1
-# terminal; Y is the inverse of SEN.
-proc od::sabl_network {cell text tree diagram wn precharge} {
+# terminal; Y is the inverse of SEN.  An output rises only once every pair
+# has a rail high, so its function is the sum of the DPDN paths to its top
+# node, over both rails.
+proc od::sabl_network {cell text diagram wn precharge} {
     set pins {}
     set pairs [list {Y Y_N}]
     foreach input [lsort [dict get $diagram order]] {
@@ -257,9 +259,8 @@ proc od::sabl_network {cell text tree diagram wn precharge} {
         lappend pairs [list $input ${input}_N]
     }
     lappend pins CLK
-    set function [od::expr_text $tree]
     od::network $cell -inputs $pins -outputs {Y Y_N} -supplies {VDD VSS} -pairs $pairs \
-        -function [list Y "CLK&$function" Y_N "CLK&!$function"] \
+        -function [list Y "CLK&([od::odd_sum $diagram T])" Y_N "CLK&([od::odd_sum $diagram F])"] \
         -about "SABL gate of $text"
 
     set top [dict create T TOP F TOP_N]

@@ -13,7 +13,7 @@ module sabl_and2_x1 (A, A_N, B, B_N, CLK, Y, Y_N);
     output Y_N;
 
     assign Y = CLK&(A&B);
-    assign Y_N = CLK&~(A&B);
+    assign Y_N = CLK&(A&B_N|A_N&B|A_N&B_N);
 
     specify
         (CLK => Y) = (0.326, 0.428);

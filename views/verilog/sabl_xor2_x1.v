@@ -12,8 +12,8 @@ module sabl_xor2_x1 (A, A_N, B, B_N, CLK, Y, Y_N);
     output Y;
     output Y_N;
 
-    assign Y = CLK&(A^B);
-    assign Y_N = CLK&~(A^B);
+    assign Y = CLK&(A&B_N|A_N&B);
+    assign Y_N = CLK&(A&B|A_N&B_N);
 
     specify
         (CLK => Y) = (0.419, 0.362);

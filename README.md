@@ -24,7 +24,8 @@ until they are built. The datasheet is `doc/datasheet.rst` and the design review
 
 The two commands below set up a fresh machine of this project's kind (they
 install the Debian packages they need and check for Magic, KLayout, OpenROAD,
-ngspice, signoff and the ihp-sg13g2 kit under `PDK_ROOT`, default `/opt/pdk`).
+ngspice, Icarus Verilog, signoff and the ihp-sg13g2 kit under `PDK_ROOT`,
+default `/opt/pdk`).
 The first runs the main job on the library's own recipes, the second passes
 the tests.
 
@@ -191,6 +192,7 @@ The following table lists the top-level folders.
 | `tests/` | tcltest suites, `cases/` for inputs made here, `faults/` for the specification's fault patches, `mutants/` for deliberate test bugs that the suites must catch, `misses` for failing cases that stay in |
 | `bench/energy/` | 16-transition supply-energy bench (a signoff command bench), its one-point checks, the kit runner, the datasheet's table and plot, and the coupling diagnosis (`couplings.py` edits an extracted netlist, `diagnose.py` reruns the bench on every edit and writes `doc/coupling_diagnosis.rst`) |
 | `bench/char_check/` | second simulations of the Liberty: the hand deck of hv_inv_x1 and the late A to Y arc of sabl_and2_x1 (`make libcheck`), and the release tables of the SABL gates against pairs that fall with CLK (`release.py`, a signoff command bench) |
+| `bench/logic/` | the Verilog model of a SABL gate in Icarus against its extracted netlist in ngspice, with pairs set before CLK and after it (`model_late.py`, a signoff command bench) |
 | `bench/balance/` | balance bench of the SABL gates (rail, pair and coupling balance), the input pin capacitance bench `pincap.py` with its Liberty reader `libpairs.py`, and the hand check of one Metal1 wire |
 | `bench/review/` | schematic decks of the second plan review |
 | `scripts/` | set-up and the picture renderer |
