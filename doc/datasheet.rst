@@ -230,7 +230,7 @@ review, case 4.5). Metal3 stays off the pin zone from one row below the pins
 up.
 
 The following table gives the pins. Every pin is a Metal2 strip 0.20 um wide
-from y 3.98 to 4.77 um, centred on a Metal2 track, and each pair takes two
+from y 3.48 to 4.27 um, centred on a Metal2 track, and each pair takes two
 adjacent tracks at the same height. Both gates are 51 sites wide, with the
 same pin positions.
 

@@ -604,7 +604,9 @@ def fragment(run, corners, slew_ps, load_ff):
         f"of Y and Y_N. The late-input delay is the largest data-pin arc, which applies "
         f"when one of A, A_N, B or B_N rises after CLK. Transitions run from 20 to "
         f"80 percent and are the largest over every arc of the cell. The input "
-        f"capacitance is that of the largest data input, and the CLK pin of the SABL "
+        f"capacitance is that of the largest data input, which for a SABL gate is "
+        f"measured with CLK low while the pair swaps rails, and a SABL input draws "
+        f"more in legal use (design review, case 8.12). The CLK pin of the SABL "
         f"gates has its own row.")
     lines.append("")
 
