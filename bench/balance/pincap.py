@@ -253,22 +253,11 @@ def arguments(argv):
     parser.add_argument("--pair", nargs=2, action="append", required=True, metavar=("X", "X_N"))
     parser.add_argument("--clock", default="CLK")
     parser.add_argument("--lib", default=libpairs.DEFAULT_LIB)
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=energy.environment_number("SIGNOFF_VDD"))
+    energy.signoff_options(parser)
     args = parser.parse_args(argv)
 
-    for option in ("netlist", "header", "dir", "vdd"):
-        if getattr(args, option) is None:
-            parser.error(f"--{option} or SIGNOFF_{option.upper()} is needed")
-    if args.vdd <= 0:
-        parser.error(f"the supply is {args.vdd} V")
-    if "{corner}" in args.lib:
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            parser.error(f"--lib {args.lib} names a corner, and SIGNOFF_CORNER is not set")
-        args.lib = args.lib.replace("{corner}", corner)
+    energy.signoff_check(parser, args)
+    args.lib = energy.corner_path(parser, "--lib", args.lib)
 
     pins = [pin for pair in args.pair for pin in pair] + [args.clock]
     names = [libpairs.figure_name(pin) for pin in pins]

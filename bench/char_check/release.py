@@ -300,22 +300,11 @@ def arguments(argv):
     parser.add_argument("--function", required=True, metavar="EXPR",
                         help="Y of inputs A and B in & | ^ ! and parentheses, e.g. 'A&B'")
     parser.add_argument("--lib", default=os.path.join(ROOT, "views", "lib", "oddrail_{corner}.lib"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=energy.environment_number("SIGNOFF_VDD"))
+    energy.signoff_options(parser)
     args = parser.parse_args(argv)
 
-    for option in ("netlist", "header", "dir", "vdd"):
-        if getattr(args, option) is None:
-            parser.error(f"--{option} or SIGNOFF_{option.upper()} is needed")
-    if args.vdd <= 0:
-        parser.error(f"the supply is {args.vdd} V")
-    if "{corner}" in args.lib:
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            parser.error(f"--lib {args.lib} names a corner, and SIGNOFF_CORNER is not set")
-        args.lib = args.lib.replace("{corner}", corner)
+    energy.signoff_check(parser, args)
+    args.lib = energy.corner_path(parser, "--lib", args.lib)
     return args
 
 

@@ -603,6 +603,33 @@ def environment_number(name):
         raise BenchError(f"{name} is '{text}', not a number") from None
 
 
+# Netlist, header, run folder and supply of a signoff command bench, from
+# its environment unless given
+def signoff_options(parser):
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=environment_number("SIGNOFF_VDD"))
+
+
+def signoff_check(parser, args):
+    for option in ("netlist", "header", "dir", "vdd"):
+        if getattr(args, option) is None:
+            parser.error(f"--{option} or SIGNOFF_{option.upper()} is needed")
+    if args.vdd <= 0:
+        parser.error(f"the supply is {args.vdd} V")
+
+
+# A path that names {corner} takes the corner that signoff runs
+def corner_path(parser, option, path):
+    if "{corner}" not in path:
+        return path
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        parser.error(f"{option} {path} names a corner, and SIGNOFF_CORNER is not set")
+    return path.replace("{corner}", corner)
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(description="Supply energy of the 16 input transitions of a gate.")
     parser.add_argument("--style", choices=["sabl", "static"], required=True)
@@ -621,17 +648,10 @@ def arguments(argv):
     parser.add_argument("--releases", type=float, nargs="+", default=RELEASES_NS,
                         help="input release after the CLK fall in ns, one run each")
     parser.add_argument("--trace", action="store_true", help="also write each run's supply current")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=environment_number("SIGNOFF_VDD"))
+    signoff_options(parser)
     args = parser.parse_args(argv)
 
-    for option in ("netlist", "header", "dir", "vdd"):
-        if getattr(args, option) is None:
-            parser.error(f"--{option} or SIGNOFF_{option.upper()} is needed")
-    if args.vdd <= 0:
-        parser.error(f"the supply is {args.vdd} V")
+    signoff_check(parser, args)
     if args.cycle <= 4 * (max(args.releases) + RISE_DELAY_NS + EDGE_NS):
         parser.error(f"a {args.cycle} ns cycle is too short for the releases {args.releases} ns")
     return args

@@ -10,6 +10,7 @@ import sys
 import tempfile
 import tomllib
 import unittest
+import unittest.mock
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
@@ -490,6 +491,48 @@ class Command(unittest.TestCase):
 # ------------------------------------------------------------------------------
 #  Plot input
 # ------------------------------------------------------------------------------
+
+class SignoffOptions(unittest.TestCase):
+    def parse(self, argv, environment):
+        parser = energy.argparse.ArgumentParser()
+        with unittest.mock.patch.dict(os.environ, environment, clear=True):
+            energy.signoff_options(parser)
+            args = parser.parse_args(argv)
+            with contextlib.redirect_stderr(io.StringIO()) as errors:
+                try:
+                    energy.signoff_check(parser, args)
+                    path = energy.corner_path(parser, "--lib", "lib/x_{corner}.lib")
+                except SystemExit:
+                    return None, errors.getvalue()
+        return (args, path), ""
+
+    def test_environment(self):
+        (args, path), _ = self.parse([], {"SIGNOFF_NETLIST": "n", "SIGNOFF_HEADER": "h", "SIGNOFF_DIR": "d",
+                                         "SIGNOFF_VDD": "3.0", "SIGNOFF_CORNER": "slow"})
+        self.assertEqual((args.netlist, args.header, args.dir, args.vdd, path), ("n", "h", "d", 3.0, "lib/x_slow.lib"))
+
+    def test_missing_option(self):
+        result, errors = self.parse(["--netlist", "n", "--dir", "d", "--vdd", "3.3"], {"SIGNOFF_CORNER": "typ"})
+        self.assertIsNone(result)
+        self.assertIn("--header or SIGNOFF_HEADER is needed", errors)
+
+    def test_supply_just_past_zero(self):
+        given = ["--netlist", "n", "--header", "h", "--dir", "d", "--vdd"]
+        self.assertIsNotNone(self.parse(given + ["0.001"], {"SIGNOFF_CORNER": "typ"})[0])
+        result, errors = self.parse(given + ["0"], {"SIGNOFF_CORNER": "typ"})
+        self.assertIsNone(result)
+        self.assertIn("the supply is 0.0 V", errors)
+
+    def test_corner_unset(self):
+        result, errors = self.parse(["--netlist", "n", "--header", "h", "--dir", "d", "--vdd", "3.3"], {})
+        self.assertIsNone(result)
+        self.assertIn("--lib lib/x_{corner}.lib names a corner, and SIGNOFF_CORNER is not set", errors)
+
+    def test_garbled_supply(self):
+        with unittest.mock.patch.dict(os.environ, {"SIGNOFF_VDD": "3.3V"}, clear=True):
+            with self.assertRaisesRegex(energy.BenchError, "SIGNOFF_VDD is '3.3V', not a number"):
+                energy.signoff_options(energy.argparse.ArgumentParser())
+
 
 class PlotInput(unittest.TestCase):
 

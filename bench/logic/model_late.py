@@ -248,16 +248,10 @@ def arguments(argv):
     parser = argparse.ArgumentParser(description="A SABL Verilog model against its transistors, with late pairs.")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--model", help="Verilog model, by default views/verilog/CELL.v")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=energy.environment_number("SIGNOFF_VDD"))
+    energy.signoff_options(parser)
     args = parser.parse_args(argv)
-    for option in ("netlist", "header", "dir", "vdd"):
-        if getattr(args, option) is None:
-            parser.error(f"--{option} or SIGNOFF_{option.upper()} is needed")
-    if args.vdd <= 0:
-        parser.error(f"the supply is {args.vdd} V")
+
+    energy.signoff_check(parser, args)
     if args.model is None:
         args.model = os.path.join(ROOT, "views", "verilog", f"{args.cell}.v")
     return args
