@@ -12,8 +12,15 @@ namespace eval ::odchar {
     variable first_edge   0.5e-9
     variable late_lag     0.2e-9
 
-    # A release point's set rails fall this long after the CLK fall starts
-    variable release_lags {0 0.2e-9 0.5e-9}
+    # A release point's set rails fall this long after the CLK fall starts:
+    # each fixed lag, and lags placed around the point's release with its
+    # pairs held, the held delay plus each share of release_window times
+    # the release span, half the sum of the ramp and the held fall
+    # transition.  Each refinement then runs its share of the span either
+    # side of the slowest lag of each table.
+    variable release_lags   {0}
+    variable release_window {-0.75 -0.25 0.25 0.75}
+    variable release_refine {0.25 0.125}
 
     # Each half period is this long beyond three ramps of the deck's slowest
     variable settle       6e-9
@@ -243,9 +250,13 @@ proc ::odchar::point_lines {description point timing} {
             error "odchar: unknown point kind $kind"
         }
     }
+    # A release point ends half a half period after the CLK fall, by which
+    # its output must have fallen
     set stop [expr {$t0 + 2 * $cycles * $half}]
     if {$kind eq "leak"} {
         set stop [expr {$t0 + 2 * $half}]
+    } elseif {$kind eq "release"} {
+        set stop [expr {$t0 + 1.5 * $half}]
     }
 
     # Sources of every input

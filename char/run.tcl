@@ -141,6 +141,184 @@ proc ::odchar::release_points {arc slews loads other_load clock_slew} {
     return $points
 }
 
+# Slowest release of each point of a clock arc's held result, by side
+# levels and load: the delay and the fall transition, each the larger of
+# both cycles
+proc ::odchar::held_releases {result} {
+    set held [dict create]
+    foreach point [dict get $result points] {
+        set values [dict get $result values [dict get $point id]]
+        set release {}
+        foreach quantity {delay_fall slew_fall} {
+            set found [list [dict get $values $quantity]]
+            if {[dict exists $values "$quantity first"]} {
+                lappend found [dict get $values "$quantity first"]
+            }
+            lappend release [worst $found]
+        }
+        dict set held [list [dict get $point levels] [dict get $point load]] $release
+    }
+    return $held
+}
+
+proc ::odchar::held_of {table point} {
+    set where [list [dict get $point levels] [dict get $point load]]
+    if {![dict exists $table $where]} {
+        error "odchar: no held release for the point of [dict get $point output] at load [dict get $point load], [dict get $point levels]"
+    }
+    return [dict get $table $where]
+}
+
+# The span of a point's release: the set rail falls during the output's
+# own fall at lags within it of the held delay, half the sum of the ramp
+# and the held fall transition
+proc ::odchar::release_span {slew transition} {
+    return [expr {0.5 * ([ramp $slew] + $transition)}]
+}
+
+# Points of a clock arc at one slew whose set rails fall the held delay
+# plus share times the release span after CLK; a lag below zero is left
+# out, as lag 0 is a fixed lag
+proc ::odchar::window_points {arc slew loads other_load clock_slew held share} {
+    set points {}
+    foreach point [arc_points [list $arc] [list $slew] $loads $other_load $clock_slew] {
+        lassign [held_of $held $point] delay transition
+        set lag [expr {$delay + $share * [release_span $slew $transition]}]
+        if {$lag < 0} continue
+        lappend points [dict replace $point id [expr {[llength $points] + 1}] kind release lag $lag]
+    }
+    return $points
+}
+
+# Lags run so far at each point of a clock arc at one slew, by side levels
+# and load: a list of {lag delay transition} from every release result
+proc ::odchar::release_runs {results key} {
+    set prefix [concat $key release]
+    set runs [dict create]
+    dict for {result_key result} $results {
+        if {[lrange $result_key 0 [llength $prefix]-1] ne $prefix} continue
+        foreach point [dict get $result points] {
+            set values [dict get $result values [dict get $point id]]
+            dict lappend runs [list [dict get $point levels] [dict get $point load]] \
+                [list [dict get $point lag] [dict get $values delay_fall] [dict get $values slew_fall]]
+        }
+    }
+    return $runs
+}
+
+# Lags of a refinement at one point: step either side of the lag of the
+# slowest delay and of the slowest transition run so far, in that order.
+# Lags a step apart bracket the slowest release, and each refinement
+# halves the bracket.  A table whose held pairs are at least as slow as
+# every lag is not refined; a lag below zero or within half a step of one
+# run or chosen is {}.
+proc ::odchar::refine_lags {runs step held} {
+    set by_lag [lsort -real -index 0 $runs]
+    set taken [lmap run $by_lag {lindex $run 0}]
+    set lags {}
+    foreach column {1 2} held_value $held {
+        set values [lmap run $by_lag {lindex $run $column}]
+        set index 0
+        for {set i 1} {$i < [llength $values]} {incr i} {
+            if {[lindex $values $i] > [lindex $values $index]} {
+                set index $i
+            }
+        }
+        set refine [expr {[lindex $values $index] > $held_value}]
+        foreach side {-1 1} {
+            set lag [expr {[lindex $by_lag $index 0] + $side * $step}]
+            set keep [expr {$refine && $lag >= 0}]
+            foreach other $taken {
+                if {abs($other - $lag) < 0.5 * $step} {
+                    set keep 0
+                }
+            }
+            if {$keep} {
+                lappend lags $lag
+                lappend taken $lag
+            } else {
+                lappend lags {}
+            }
+        }
+    }
+    return $lags
+}
+
+# Points of a refinement of a clock arc at one slew, in four sets by the
+# place of their lag in refine_lags; share times each point's release span
+# is the step
+proc ::odchar::refine_points {arc slew loads other_load clock_slew held runs share} {
+    set sets [lrepeat 4 {}]
+    foreach point [arc_points [list $arc] [list $slew] $loads $other_load $clock_slew] {
+        set where [list [dict get $point levels] [dict get $point load]]
+        if {![dict exists $runs $where]} {
+            error "odchar: no release run for the point of [dict get $point output] at load [dict get $point load], [dict get $point levels]"
+        }
+        lassign [held_of $held $point] delay transition
+        set index 0
+        set step [expr {$share * [release_span $slew $transition]}]
+        foreach lag [refine_lags [dict get $runs $where] $step [list $delay $transition]] {
+            if {$lag ne {}} {
+                set group [lindex $sets $index]
+                lappend group [dict replace $point id [expr {[llength $group] + 1}] kind release lag $lag]
+                lset sets $index $group
+            }
+            incr index
+        }
+    }
+    return $sets
+}
+
+# Jobs of a release stage for every clock arc and slew of the library: the
+# window around the held release, one deck a share, or a refinement of
+# step share, one deck a set
+proc ::odchar::release_jobs {library results stage {level 0} {share 0}} {
+    variable release_window
+    set jobs {}
+    dict for {corner_name cells_of_corner} $library {
+        dict for {name entry} $cells_of_corner {
+            if {[dict get $entry description kind] eq "none"} continue
+            set slews [dict get $entry slews]
+            set loads [dict get $entry loads]
+            set clock_slew [lindex $slews [middle $slews]]
+            set arc_number -1
+            foreach arc [dict get $entry arcs] {
+                incr arc_number
+                if {[dict get $arc kind] ne "clock"} continue
+                for {set slew_number 0} {$slew_number < [llength $slews]} {incr slew_number} {
+                    set key [list $corner_name $name $arc_number $slew_number]
+                    if {![dict exists $results $key]} {
+                        error "odchar: $name at $corner_name: no grid result for arc $arc_number at slew $slew_number"
+                    }
+                    set held [held_releases [dict get $results $key]]
+                    set slew [lindex $slews $slew_number]
+                    if {$stage eq "window"} {
+                        set index 0
+                        foreach window_share $release_window {
+                            set points [window_points $arc $slew $loads [lindex $loads 0] $clock_slew $held $window_share]
+                            if {[llength $points]} {
+                                lappend jobs [concat $key release window $index] [job $entry $points]
+                            }
+                            incr index
+                        }
+                    } else {
+                        set sets [refine_points $arc $slew $loads [lindex $loads 0] $clock_slew $held \
+                            [release_runs $results $key] $share]
+                        set index 0
+                        foreach points $sets {
+                            if {[llength $points]} {
+                                lappend jobs [concat $key release refine$level $index] [job $entry $points]
+                            }
+                            incr index
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $jobs
+}
+
 # One deck's work for a cell at a corner
 proc ::odchar::job {entry points} {
     return [dict create corner [dict get $entry corner] description [dict get $entry description] \
@@ -228,6 +406,7 @@ proc ::odchar::setup_figures {description corner result} {
 # cells is a list of {name verilog netlist area}; returns a dict from corner
 # and cell to the cell's description, axes, tables and figures
 proc ::odchar::characterise {cells corner_names workers folder} {
+    variable release_refine
     variable pilot_slew
     variable fanout_span
     variable ns
@@ -335,8 +514,18 @@ proc ::odchar::characterise {cells corner_names workers folder} {
         }
     }
 
-    # Full tables
+    # Full tables, then release lags around each point's held release and
+    # refinements either side of each table's slowest lag
     set results [stage grid $grid_jobs $workers $folder]
+    set results [dict merge $results [stage window [release_jobs $library $results window] $workers $folder]]
+    set level 0
+    foreach share $release_refine {
+        set jobs [release_jobs $library $results refine $level $share]
+        if {[llength $jobs]} {
+            set results [dict merge $results [stage refine$level $jobs $workers $folder]]
+        }
+        incr level
+    }
     dict for {corner_name cells_of_corner} $library {
         dict for {name entry} $cells_of_corner {
             if {[dict get $entry description kind] eq "none"} continue
@@ -351,7 +540,8 @@ proc ::odchar::characterise {cells corner_names workers folder} {
 # ------------------------------------------------------------------------------
 
 # Delay and slew tables hold the slowest side state at every point, and a
-# clock arc's release tables the slowest of its held and release points;
+# clock arc's release tables the slowest of its held points and of every
+# release result of its slew;
 # energy tables the mean over side states, less the load's charge and leakage
 proc ::odchar::grid_tables {entry results corner_name name} {
     set vdd [dict get $entry corner vdd]
@@ -383,7 +573,11 @@ proc ::odchar::grid_tables {entry results corner_name name} {
                 if {![dict exists $results $release]} {
                     error "odchar: $name at $corner_name: no release result for arc $arc_number at slew $slew_number"
                 }
-                lappend stage_results [dict get $results $release]
+                dict for {result_key result} $results {
+                    if {[lrange $result_key 0 [llength $release]-1] eq $release} {
+                        lappend stage_results $result
+                    }
+                }
             }
             foreach result $stage_results {
                 foreach point [dict get $result points] {

@@ -344,7 +344,9 @@ CLK to Y, Y_N        ``cell_fall``,               release, from the fall of CLK
                      ``fall_transition``          to the fall of the output, the
                                                   slowest of pairs held high and
                                                   pairs that fall with CLK or
-                                                  0.2 or 0.5 ns after it
+                                                  at lags around the release
+                                                  of held pairs, refined
+                                                  either side of the slowest
 A, A_N, B, B_N to    ``cell_rise``,               late input, whose rail rises
 Y, Y_N               ``rise_transition``          after CLK (its pair low until
                                                   then)
@@ -356,13 +358,19 @@ sabl_and2_x1 at the typical corner, 80.65 ps and 22.11 fF, took 398.1 ps in
 the first cycle after a long precharge and 388.8 ps in the second of two equal
 cycles. Each table of a clocked cell holds the slower of the two. The release
 tables also hold one cycle with the pairs low in precharge, in which the set
-rail of every pair rises 0.2 ns after the CLK rise ends and falls with the CLK
-fall or 0.2 or 0.5 ns after it, on the CLK ramp, as a driving SABL gate
-releases it. Held pairs give the faster release, and at the grid points of
-the release bench below the falling pairs make the release of sabl_xor2_x1 up
-to 45 percent slower than held ones. The energy tables hold the
-second cycle with the pairs held, less leakage, and on a rising output less C V
-squared of the load.
+rail of every pair rises 0.2 ns after the CLK rise ends and falls a lag after
+the CLK fall starts, on the CLK ramp, as a driving SABL gate releases it. In
+a cascade on one CLK that lag is the driver's own release. The release is
+slowest where the set rail falls while the output falls, so the lags follow
+the release of held pairs: at each grid point and side state they are 0 and
+the held delay plus -0.75, -0.25, 0.25 and 0.75 times the release span, half
+the sum of the CLK ramp and the held fall transition. The characteriser
+then runs 0.25 and then 0.125 times the span either side of the slowest lag
+of each table, each time halving the bracket around it. Held pairs give the
+faster release: at the grid points of the release bench below, the tables lie
+up to 45 percent above the held release of sabl_xor2_x1 and up to 32 percent
+above that of sabl_and2_x1. The energy tables hold the second cycle with the
+pairs held, less leakage, and on a rising output less C V squared of the load.
 
 .. include:: timing.rst
 
@@ -387,7 +395,8 @@ The second runs are ``bench/char_check/inv_delay.sp`` and
 beside them. ``signoff`` does not simulate the late-input arcs again, because
 no legal input sequence holds a pair low after CLK rises, and it times the
 release with the pairs held high only, so its arcs check reads the release
-tables of sabl_xor2_x1 as up to 39 percent slow (pending row
+tables of sabl_xor2_x1 as up to 39 percent slow and CLK to Y of sabl_and2_x1
+at the typical corner as 10 percent slow (pending row
 ``oddrail:arcs:sabl_*/fall``).
 
 The release tables are simulated again by ``bench/char_check/release.py``, a
@@ -395,20 +404,22 @@ command bench of ``signoff/oddrail.toml`` whose rows
 ``sabl_and2_x1_release_tables`` and ``sabl_xor2_x1_release_tables`` allow no
 point outside 5 percent or 2 ps. At the first, middle and last grid point of
 ``cell_fall`` and ``fall_transition`` of both outputs it runs every legal state
-with the pairs held and with the set rails falling 0, 0.2 and 0.5 ns after
-CLK, in two cycles each, and compares the slowest with the table. The
-following table gives the largest differences from the tables, from
-``signoff sim`` of both benches at both corners on the committed Liberty,
-written by ``make lib`` on 2026-12-21. The last column takes the held pairs
-alone, as the arcs check does.
+with the pairs held and with the set rails falling from 0 to 0.3 ns past the
+table's ``cell_fall`` after the CLK fall starts, in steps of 0.05 ns, in two
+cycles each, and compares the slowest with the table. Its lags do not follow
+the characteriser's, which are placed by the held release. The following
+table gives the largest differences from the tables, from ``signoff sim`` of
+both benches at both corners on the committed Liberty, written by ``make
+lib`` on 2026-12-21 with the lags above. The last column takes the held
+pairs alone, as the arcs check does.
 
 =================  ===========  =================  ===========
 Cell, corner       cell_fall    fall_transition    Held pairs
 =================  ===========  =================  ===========
-sabl_and2_x1 typ   +0.27 %      \-1.91 %           \-10.2 %
-sabl_and2_x1 slow  +0.36 %      +0.61 %            \-21.5 %
-sabl_xor2_x1 typ   +0.27 %      +1.16 %            \-31.2 %
-sabl_xor2_x1 slow  +0.31 %      +0.69 %            \-30.3 %
+sabl_and2_x1 typ   +0.20 %      \-4.04 %           \-24.3 %
+sabl_and2_x1 slow  +0.24 %      \-0.75 %           \-22.8 %
+sabl_xor2_x1 typ   +0.39 %      \-1.57 %           \-31.0 %
+sabl_xor2_x1 slow  +0.45 %      \-2.88 %           \-30.0 %
 =================  ===========  =================  ===========
 
 3.6 Static peers

@@ -468,10 +468,10 @@ taken through ``signoff run`` and the second simulations of ``make libcheck``.
        transition lies within the 5 percent of the arcs check.
      - ``signoff run`` (arcs).
    * - 5.7
-     - ``make lib`` spends 8.2 to 10.0 CPU-minutes of ngspice on three
-       logic cells at two corners (runs on 2 to 8 workers), against about 6
-       that the plan's budget of 20 for twelve cells leaves. Two thirds of the table runs are the
-       late-input arcs, eight side-state sets a gate against four for CLK.
+     - ``make lib`` spends 15.5 CPU-minutes of ngspice on three logic
+       cells at two corners (2 workers, run of 2026-12-21), against about 6
+       that the plan's budget of 20 for twelve cells leaves. Half of it goes
+       to the release lags around the held release.
      - low
      - None yet. Runs are split by arc and slew, which was the cheapest
        split tried, and each carries the time steps of one ramp.
@@ -483,6 +483,12 @@ taken through ``signoff run`` and the second simulations of ``make libcheck``.
      - high
      - Release tables hold the slowest of both.
      - Rows ``sabl_*_release_tables``; ``char-9.5``.
+   * - 5.9
+     - Lags 0, 0.2 and 0.5 ns straddled the slowest release, where the set
+       rail falls during the output's fall: 23 percent fast between them.
+     - high
+     - Lags around the held release, refined at the slowest.
+     - Rows ``sabl_*_release_tables``; ``char-9.8`` to ``char-9.18``.
 
 6. Repairs after use
 ====================

@@ -27,19 +27,26 @@ TABLES  = (("cell_fall", "delay"), ("fall_transition", "slew"))
 POINTS  = ("first", "middle", "last")
 
 # Pair timings: held high through both cycles, or the set rail rising
-# ARRIVAL_NS after the CLK rise ends and falling with the CLK fall or a
-# lag after it; a lag runs from the start of one ramp to the start of the
-# other, and both ramps are the CLK ramp
-HELD       = "held"
-LAGS_NS    = (0.0, 0.2, 0.5)
-ARRIVAL_NS = 0.2
+# ARRIVAL_NS after the CLK rise ends and falling a lag after the CLK fall
+# starts; a lag runs from the start of one ramp to the start of the other,
+# and both ramps are the CLK ramp.  The lags run from 0 in steps of
+# LAG_STEP_NS to LAG_PAST_NS beyond the table's cell_fall at each output
+# and grid point.
+HELD        = "held"
+LAG_STEP_NS = 0.05
+LAG_PAST_NS = 0.3
+LAG_DIGITS  = 6
+ARRIVAL_NS  = 0.2
 
+# The truncation error sets the time step: with its default trtol of 7 a
+# deck of four instances read the sharpest release transition of
+# sabl_and2_x1 2.6 % above a run of 2 ps steps, and with trtol=1 0.8 %
 FIRST_EDGE_NS   = 0.5
 SETTLE_NS       = 6.0
 SLEW_SHARE      = 0.6
 STEP_PS         = 1.0
-LARGEST_STEP_NS = 0.05
-OPTIONS         = "method=gear reltol=1e-4"
+LARGEST_STEP_NS = 0.2
+OPTIONS         = "method=gear reltol=1e-4 trtol=1"
 
 RELATIVE_LIMIT = 0.05
 FLOOR_NS       = 0.002
@@ -86,14 +93,30 @@ def grid_points(table):
 #  Instances
 # ------------------------------------------------------------------------------
 
+# Lags from 0 in steps to past beyond the table's cell_fall, rounded so
+# that equal lags compare equal
+def sweep_lags(cell_fall_ns, step_ns, past_ns):
+    if step_ns <= 0:
+        raise BenchError(f"the lag step is {step_ns:g} ns, not positive")
+    if past_ns < 0:
+        raise BenchError(f"the lags end {past_ns:g} ns past cell_fall, not at or after it")
+    lags = []
+    end = cell_fall_ns + past_ns
+    while True:
+        lag = round(len(lags) * step_ns, LAG_DIGITS)
+        if lag > end + 10 ** -LAG_DIGITS:
+            return lags
+        lags.append(lag)
+
+
 # State s holds A = s >> 1 and B = s & 1; each state raises exactly one
-# output, whose release it times
-def make_instances(table_of_function, tables, lags=LAGS_NS):
-    timings = [HELD] + list(lags)
+# output, whose release it times with the pairs held and at every lag
+def make_instances(table_of_function, tables, step_ns=LAG_STEP_NS, past_ns=LAG_PAST_NS):
     instances = []
     for output in OUTPUTS:
         delay = tables[(output, "delay")]
         for point, (row, column) in grid_points(delay).items():
+            timings = [HELD] + sweep_lags(delay["values_ns"][row][column], step_ns, past_ns)
             for state, value in enumerate(table_of_function):
                 if value != (output == "Y"):
                     continue
@@ -295,11 +318,17 @@ def figures(tables, worst, held):
 # ------------------------------------------------------------------------------
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(description="Release tables of a SABL gate against pairs that fall with CLK.")
+    parser = argparse.ArgumentParser(description="Release tables of a SABL gate against pairs held and falling "
+                                                 "at every lag after CLK.")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--function", required=True, metavar="EXPR",
                         help="Y of inputs A and B in & | ^ ! and parentheses, e.g. 'A&B'")
     parser.add_argument("--lib", default=os.path.join(ROOT, "views", "lib", "oddrail_{corner}.lib"))
+    parser.add_argument("--lag-step", type=float, default=LAG_STEP_NS, metavar="NS",
+                        help=f"step of the lags from 0 (default {LAG_STEP_NS:g} ns)")
+    parser.add_argument("--lag-past", type=float, default=LAG_PAST_NS, metavar="NS",
+                        help=f"the lags end NS beyond the cell_fall of each output and grid point "
+                             f"(default {LAG_PAST_NS:g} ns)")
     energy.signoff_options(parser)
     args = parser.parse_args(argv)
 
@@ -325,17 +354,19 @@ def run(argv=None):
     folder = os.path.abspath(args.dir)
     os.makedirs(folder, exist_ok=True)
     energy.write_spiceinit(folder)
-    instances = make_instances(table_of_function, tables)
+    instances = make_instances(table_of_function, tables, args.lag_step, args.lag_past)
     other_load = min(tables[(output, "delay")]["loads_pf"][0] for output in OUTPUTS)
-    by_slew = collections.defaultdict(list)
+    # One deck a CLK slew and pair timing: the instances of a deck share
+    # their edges, so no instance's edge shortens another's time steps
+    groups = collections.defaultdict(list)
     for instance in instances:
-        by_slew[instance.slew].append(instance)
+        groups[(instance.slew, -1.0 if instance.timing == HELD else instance.timing)].append(instance)
 
     def one(item):
         number, group = item
         name = f"{DECK}_{number}"
-        text = deck_text(f"{DECK} {cell} at CLK slew {group[0].slew:g} ns", os.path.abspath(args.header),
-                         netlist, cell, ports, group, other_load, args.vdd)
+        text = deck_text(f"{DECK} {cell} at CLK slew {group[0].slew:g} ns, {timing_name(group[0].timing)}",
+                         os.path.abspath(args.header), netlist, cell, ports, group, other_load, args.vdd)
         log, output, wall = energy.run_deck(folder, name, text)
         names = [name for instance in group for name in measure_names(instance)]
         return parse_log(output, log, names), wall
@@ -343,8 +374,8 @@ def run(argv=None):
     jobs = int(os.environ.get("JOBS") or os.cpu_count() or 1)
     found = {}
     walls = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(by_slew)))) as pool:
-        for values, wall in pool.map(one, enumerate(sorted(by_slew.values(), key=lambda group: group[0].slew), 1)):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(groups)))) as pool:
+        for values, wall in pool.map(one, enumerate((groups[key] for key in sorted(groups)), 1)):
             found.update(values)
             walls.append(wall)
 

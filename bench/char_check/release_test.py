@@ -110,7 +110,7 @@ class Folder(unittest.TestCase):
         errors = io.StringIO()
         argv = ["--cell", "sabl_and2_x1", "--function", "A&B", "--lib", self.liberty,
                 "--netlist", self.netlist, "--header", self.header,
-                "--dir", os.path.join(self.folder, "run"), "--vdd", "3.3", *extra]
+                "--dir", os.path.join(self.folder, "run"), "--vdd", "3.3", "--lag-step", "0.15", *extra]
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
             code = release.main(argv)
         figures = {}
@@ -175,6 +175,26 @@ class SlowestTest(unittest.TestCase):
         worst = release.slowest(instances, self.found({1: ((0.3, 0.3), (0.1, 0.1)), 2: ((0.5, 0.5), (0.1, 0.1))}),
                                 {release.HELD})
         self.assertAlmostEqual(worst[("Y", "first", "delay")][0], 0.3)
+
+
+class SweepTest(unittest.TestCase):
+    def test_end_just_inside_and_past(self):
+        self.assertEqual(release.sweep_lags(0.3, 0.05, 0.3)[-1], 0.6)
+        self.assertEqual(release.sweep_lags(0.3499, 0.05, 0.3)[-1], 0.6)
+        self.assertEqual(release.sweep_lags(0.35, 0.05, 0.3)[-1], 0.65)
+        self.assertEqual(len(release.sweep_lags(0.3, 0.05, 0.3)), 13)
+
+    def test_lags_compare_equal(self):
+        self.assertIn(0.2, release.sweep_lags(0.3, 0.05, 0.3))
+        self.assertIn(0.5, release.sweep_lags(0.3, 0.05, 0.3))
+
+    def test_bad_step_and_end(self):
+        with self.assertRaisesRegex(BenchError, "lag step is 0 ns, not positive"):
+            release.sweep_lags(0.3, 0.0, 0.3)
+        with self.assertRaisesRegex(BenchError, "lag step is -0.05 ns"):
+            release.sweep_lags(0.3, -0.05, 0.3)
+        with self.assertRaisesRegex(BenchError, "lags end -0.01 ns past cell_fall, not at or after it"):
+            release.sweep_lags(0.3, 0.05, -0.01)
 
 
 class SenseTest(unittest.TestCase):
@@ -258,10 +278,24 @@ class LibertyTest(Folder):
     def test_instances(self):
         tables = release.release_tables(self.liberty, "sabl_and2_x1", 3.3)
         instances = release.make_instances([0, 0, 0, 1], tables)
-        self.assertEqual(len(instances), 48)
+        # cell_fall is 0.3 ns everywhere: held and 13 lags, 0 to 0.6 ns
+        self.assertEqual(len(instances), 4 * 3 * 14)
         self.assertEqual({item.state for item in instances if item.output == "Y"}, {3})
         self.assertEqual({item.state for item in instances if item.output == "Y_N"}, {0, 1, 2})
         self.assertEqual({(item.slew, item.load) for item in instances if item.point == "last"}, {(0.3, 0.055)})
+
+    def test_sweep_instances(self):
+        # cell_fall is 0.3 ns at the first point and 0.35 ns at the middle
+        # and last (a 2 by 2 table), so the sweeps run to 0.6 and 0.65 ns
+        path = self.write("sweep.lib", liberty_text(delays=(0.3, 0.35)))
+        tables = release.release_tables(path, "sabl_and2_x1", 3.3)
+        instances = release.make_instances([0, 0, 0, 1], tables, 0.05, 0.3)
+        lags = {point: sorted({item.timing for item in instances if item.point == point and
+                               item.timing != release.HELD}) for point in release.POINTS}
+        self.assertEqual(lags["first"], [round(0.05 * k, 6) for k in range(13)])
+        self.assertEqual(lags["last"], [round(0.05 * k, 6) for k in range(14)])
+        self.assertEqual(len([item for item in instances if item.timing == release.HELD]), 12)
+        self.assertEqual(len(instances), 4 * (14 + 15 + 15))
 
     def test_other_supply(self):
         path = self.write("slow.lib", liberty_text(vdd=3.0))
@@ -299,7 +333,8 @@ class RunTest(Folder):
         self.assertEqual(figures["y_first_cell_fall_lag_ns"], -1)
 
     def test_one_point_just_inside(self):
-        os.environ["FAKE_VALUES"] = "s6_1=1.0499e-10"
+        # Instance 8 is Y at its middle point, lag 0
+        os.environ["FAKE_VALUES"] = "s8_1=1.0499e-10"
         code, figures, _ = self.run_main()
         self.assertEqual(figures["release_misses"], 0)
         self.assertEqual(figures["y_middle_fall_transition_lag_ns"], 0)
@@ -340,6 +375,22 @@ class RunTest(Folder):
         code, _, errors = self.run_main()
         self.assertEqual(code, 1)
         self.assertIn("cell.spice: no such file", errors)
+
+    def test_miss_at_a_lag_between_the_old_ones(self):
+        # With delays of 0.3 ns and steps of 0.15 ns every grid point runs
+        # the held pairs and lags 0, 0.15, 0.3, 0.45 and 0.6 ns; instance 9
+        # is Y at its middle point, lag 0.15 ns
+        os.environ["FAKE_VALUES"] = "s9_1=1.0501e-10"
+        code, figures, _ = self.run_main()
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["release_misses"], 1)
+        self.assertAlmostEqual(figures["y_middle_fall_transition_lag_ns"], 0.15)
+
+    def test_zero_lag_step(self):
+        code, figures, errors = self.run_main("--lag-step", "0")
+        self.assertEqual(code, 1)
+        self.assertIn("the lag step is 0 ns, not positive", errors)
+        self.assertNotIn("release_misses", figures)
 
     def test_corner_unset(self):
         with mock.patch.dict(os.environ, {}, clear=False):

@@ -16,10 +16,10 @@ module sabl_and2_x1 (A, A_N, B, B_N, CLK, Y, Y_N);
     assign Y_N = CLK&(A&B_N|A_N&B|A_N&B_N);
 
     specify
-        (CLK => Y) = (0.326, 0.428);
+        (CLK => Y) = (0.326, 0.434);
         (A => Y) = 0.352;
         (B => Y) = 0.325;
-        (CLK => Y_N) = (0.324, 0.432);
+        (CLK => Y_N) = (0.324, 0.438);
         (A => Y_N) = 0.333;
         (A_N => Y_N) = 0.346;
         (B => Y_N) = 0.317;

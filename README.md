@@ -172,7 +172,9 @@ input to every output that it can switch. A SABL gate gets the evaluation arc
 (CLK rise to output rise) and the release arc (CLK fall to output fall) over
 every legal input state, and an arc from each input rail to each output that
 it can raise when it arrives after CLK. The release tables hold the slowest of
-pairs held high and pairs that fall with CLK or 0.2 or 0.5 ns after it. The Liberty header states the
+pairs held high and pairs that fall with CLK or a lag after it: lags placed
+around each point's release with the pairs held, then refined either side of
+the slowest lag of each table. The Liberty header states the lags, the
 thresholds, the input ramp and how the table indices are chosen, and
 `signoff/oddrail.toml` gives the same ramp in `[models]`.
 
@@ -191,7 +193,7 @@ The following table lists the top-level folders.
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest suites, `cases/` for inputs made here, `faults/` for the specification's fault patches, `mutants/` for deliberate test bugs that the suites must catch, `misses` for failing cases that stay in |
 | `bench/energy/` | 16-transition supply-energy bench (a signoff command bench), its one-point checks, the kit runner, the datasheet's table and plot, and the coupling diagnosis (`couplings.py` edits an extracted netlist, `diagnose.py` reruns the bench on every edit and writes `doc/coupling_diagnosis.rst`) |
-| `bench/char_check/` | second simulations of the Liberty: the hand deck of hv_inv_x1 and the late A to Y arc of sabl_and2_x1 (`make libcheck`), and the release tables of the SABL gates against pairs that fall with CLK (`release.py`, a signoff command bench) |
+| `bench/char_check/` | second simulations of the Liberty: the hand deck of hv_inv_x1 and the late A to Y arc of sabl_and2_x1 (`make libcheck`), and the release tables of the SABL gates against pairs held and falling with CLK or up to 0.3 ns past the release in steps of 0.05 ns (`release.py`, a signoff command bench) |
 | `bench/logic/` | the Verilog model of a SABL gate in Icarus against its extracted netlist in ngspice, with pairs set before CLK and after it (`model_late.py`, a signoff command bench) |
 | `bench/balance/` | balance bench of the SABL gates (rail, pair and coupling balance), the input pin capacitance bench `pincap.py` with its Liberty reader `libpairs.py`, and the hand check of one Metal1 wire |
 | `bench/review/` | schematic decks of the second plan review |
