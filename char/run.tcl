@@ -190,13 +190,24 @@ proc ::odchar::window_points {arc slew loads other_load clock_slew held share} {
     return $points
 }
 
+# Every release result of a clock arc at one slew: the fixed lags, the
+# window and the refinements, whose keys extend {key release}
+proc ::odchar::release_results {results key} {
+    set prefix [concat $key release]
+    set found {}
+    dict for {result_key result} $results {
+        if {[lrange $result_key 0 [llength $prefix]-1] eq $prefix} {
+            lappend found $result
+        }
+    }
+    return $found
+}
+
 # Lags run so far at each point of a clock arc at one slew, by side levels
 # and load: a list of {lag delay transition} from every release result
 proc ::odchar::release_runs {results key} {
-    set prefix [concat $key release]
     set runs [dict create]
-    dict for {result_key result} $results {
-        if {[lrange $result_key 0 [llength $prefix]-1] ne $prefix} continue
+    foreach result [release_results $results $key] {
         foreach point [dict get $result points] {
             set values [dict get $result values [dict get $point id]]
             dict lappend runs [list [dict get $point levels] [dict get $point load]] \
@@ -573,11 +584,7 @@ proc ::odchar::grid_tables {entry results corner_name name} {
                 if {![dict exists $results $release]} {
                     error "odchar: $name at $corner_name: no release result for arc $arc_number at slew $slew_number"
                 }
-                dict for {result_key result} $results {
-                    if {[lrange $result_key 0 [llength $release]-1] eq $release} {
-                        lappend stage_results $result
-                    }
-                }
+                lappend stage_results {*}[release_results $results $key]
             }
             foreach result $stage_results {
                 foreach point [dict get $result points] {
